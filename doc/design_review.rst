@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With fixed start levels the two swap states compare disjoint groups (a halves against b halves), so one piece 1% off leaves DNL(511) at -0.32 LSB instead of cancelling.
+     - serious
+     - The swap state also exchanges the start levels within both sets (a halves and u at VREF in state 0, b halves and d in state 1).
+     - ``tests/test_cosim.py`` checks both exchanges on the controller in ngspice. The convert bench runs both states on transistors. The model tests with one piece off are open (``model``).
+   * - R2
+     - A 77-bit output vector does not build in ngspice's Verilator shim, and bits from 31 up are wrong in a 33 to 64-bit one.
+     - serious
+     - The wrapper has one 3-bit input and output words of 32 bits at most. ``scripts/build_cosim.py`` reads the port order from the generated header and fails on a difference from ``benches/controller.inc``.
+     - ``make cosim`` and the convert bench at tt.
+   * - R3
+     - The model's gain would be 1.5 to 2% off from the comparator's gate and the switch's junctions, which are not in the netlist's capacitors, so the codes at +-0.9 V disagree by 7 to 9 LSB.
+     - serious
+     - The model takes the effective attenuation from a transistor run at each corner.
+     - Open (``model_agreement``).
+   * - R4
+     - Under signoff's header the kit's cap_cmim has no mismatch, so every model seed is the ideal array and the DNL row passes with nothing drawn.
+     - serious
+     - The model's unit deck loads the kit's cap mismatch section itself and stops on a zero or implausible sigma.
+     - Open (``model``).
+   * - R5
+     - A reset that parks the controller in cycle 0 keeps SAMPLE high, so the boost capacitors never charge and the first conversion is wrong.
+     - moderate
+     - Reset holds cycle 15 (SAMPLE low, state 0's start pattern, swap 0). The bench releases reset one conversion after the supply ramp.
+     - ``tests/test_cosim.py`` checks the reset outputs. The first conversion of the convert bench is an end point of its fit.
+   * - R6
+     - Top-plate parasitic shrinks the DAC range, so inputs near +-1.0 V read 0 or 1023.
+     - moderate
+     - Parasitic budget of 3% of the array. The convert bench prints the measured full scale and the codes at +-1.0 V.
+     - ``convert.full_scale_vpp``, ``convert.code_plus_1v0`` and ``convert.code_minus_1v0`` at every corner.
+   * - R7
+     - The MSB residue at decision 2 lands on the weight-128 codes in both states, so a DAC that passes the 35 ns row fails the DNL row.
+     - moderate
+     - 25 ns to 0.5 LSB at ss_cold is a design limit, and the model takes its residue from the settle deck.
+     - ``dac_settle.settle_ns`` at ss_cold. The model's use of it is open (``model``).
+   * - R8
+     - The noise budget added to 0.77 mV rms, which gives 58.2 dB against the 59 dB stretch.
+     - moderate
+     - Comparator 0.25 mV and mismatch 0.30 mV, 0.71 mV in all.
+     - ``comparator_noise.vn_rms_mv``. The SNDR rows are open (``model``).
+   * - R9
+     - CI would take 35 to 39 minutes against its 30-minute aim.
+     - moderate
+     - Convert is budgeted at 5 minutes a corner, circuit faults aim at short benches, and the array keeps parasitics ``c``.
+     - The convert bench's CPU time and CI's wall time, recorded in the README.
+   * - C1
+     - Held levels cannot show sampling distortion. At ss_cold a weak boost makes Ron depend on level, so a 490 kHz tone would lose SNDR that neither convert nor the model sees.
+     - moderate
+     - A tone run of switch and array at every corner, with its error against level and slope fed to the model.
+     - A first tone run at ss_cold is recorded in ``doc/failures.md`` or the README. The corner runs and the model's use are open (``sampling_tone``).
+   * - C2
+     - A controller that toggles SWAP but leaves the roles or start levels in place passes every row, because the transistor arrays have equal units.
+     - moderate
+     - The controller's own sequence test checks the exchanged roles and start levels word by word. The controller bench will drive unequal pieces.
+     - ``tests/test_cosim.py``. The bench with a different error on each piece is open (``controller_bench``).

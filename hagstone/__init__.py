@@ -1,0 +1,1 @@
+"""hagstone-sar measurement and model code."""
