@@ -84,9 +84,12 @@ XCORE VDD VSS VREF VIP VIN CLK SAMPLE
 + COMP COMPB sar_core
 
 {controller}
-.option method=gear reltol=1e-4
-.tran 1n {stop_ns}n
+* Relax the tolerances, since the XSPICE devices cut trtol to 1 for the whole run.
+* At reltol 1e-4 and trtol 1 the tt run took 20 minutes and gave the same codes.
+.option method=gear reltol=1e-3
+.tran 1n {stop_ns}n 0 4n
 .control
+set xtrtol=7
 save i(vsupply) v(valid) v(swap) {codes}
 run
 wrdata convert.dat i(vsupply) v(valid) v(swap) {codes}
@@ -138,7 +141,6 @@ def main():
     print(f"convert: corner {corner}, {len(levels)} conversions", flush=True)
     write_spiceinit(folder)
     deck, stop_ns = write_deck(folder, header, netlist, vdd, vref, vcm, levels)
-    started = time.process_time()
     wall = time.monotonic()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / "convert.log").write_text(result.stdout + result.stderr)
@@ -151,7 +153,6 @@ def main():
     for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
         if marker in result.stdout or marker in result.stderr:
             raise SystemExit(f"convert: ngspice reported '{marker}'; see {folder / 'convert.log'}")
-    del started
 
     # Read each conversion's code and swap state
     time_s, values = read_record(folder / "convert.dat")
@@ -196,7 +197,6 @@ def main():
     print(f"full_scale_vpp = {2**BITS / fit.slope_codes_per_volt:.4f}")
     print(f"code_plus_1v0 = {codes[len(LEVELS_V)]}")
     print(f"code_minus_1v0 = {codes[len(LEVELS_V) + 1]}")
-    print(f"convert_cpu_s = {cpu_s:.1f}")
 
 
 if __name__ == "__main__":

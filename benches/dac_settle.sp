@@ -10,44 +10,11 @@ VREFEXT vref_ext 0 PWL(0 0 10n {vref})
 RVREF vref_ext vref_bond 1
 LVREF vref_bond vref 1n
 
-* Decouple VREF on the IP side
-* The core will carry this decoupling, 36 MIM plates of the largest legal area, about 300 pF.
-XCREF0 vref 0 cap_cmim w=75u l=75u
-XCREF1 vref 0 cap_cmim w=75u l=75u
-XCREF2 vref 0 cap_cmim w=75u l=75u
-XCREF3 vref 0 cap_cmim w=75u l=75u
-XCREF4 vref 0 cap_cmim w=75u l=75u
-XCREF5 vref 0 cap_cmim w=75u l=75u
-XCREF6 vref 0 cap_cmim w=75u l=75u
-XCREF7 vref 0 cap_cmim w=75u l=75u
-XCREF8 vref 0 cap_cmim w=75u l=75u
-XCREF9 vref 0 cap_cmim w=75u l=75u
-XCREF10 vref 0 cap_cmim w=75u l=75u
-XCREF11 vref 0 cap_cmim w=75u l=75u
-XCREF12 vref 0 cap_cmim w=75u l=75u
-XCREF13 vref 0 cap_cmim w=75u l=75u
-XCREF14 vref 0 cap_cmim w=75u l=75u
-XCREF15 vref 0 cap_cmim w=75u l=75u
-XCREF16 vref 0 cap_cmim w=75u l=75u
-XCREF17 vref 0 cap_cmim w=75u l=75u
-XCREF18 vref 0 cap_cmim w=75u l=75u
-XCREF19 vref 0 cap_cmim w=75u l=75u
-XCREF20 vref 0 cap_cmim w=75u l=75u
-XCREF21 vref 0 cap_cmim w=75u l=75u
-XCREF22 vref 0 cap_cmim w=75u l=75u
-XCREF23 vref 0 cap_cmim w=75u l=75u
-XCREF24 vref 0 cap_cmim w=75u l=75u
-XCREF25 vref 0 cap_cmim w=75u l=75u
-XCREF26 vref 0 cap_cmim w=75u l=75u
-XCREF27 vref 0 cap_cmim w=75u l=75u
-XCREF28 vref 0 cap_cmim w=75u l=75u
-XCREF29 vref 0 cap_cmim w=75u l=75u
-XCREF30 vref 0 cap_cmim w=75u l=75u
-XCREF31 vref 0 cap_cmim w=75u l=75u
-XCREF32 vref 0 cap_cmim w=75u l=75u
-XCREF33 vref 0 cap_cmim w=75u l=75u
-XCREF34 vref 0 cap_cmim w=75u l=75u
-XCREF35 vref 0 cap_cmim w=75u l=75u
+* Decouple VREF on the IP side, as the core does
+XCREF0 vref 0 cap_cmim w=50u l=50u
+XCREF1 vref 0 cap_cmim w=50u l=50u
+XCREF2 vref 0 cap_cmim w=50u l=50u
+XCREF3 vref 0 cap_cmim w=50u l=50u
 
 * Sample the common mode, then hold
 VSAMPLE sample 0 PWL(0 0 20n 0 21n {vdd} 150n {vdd} 151n 0)
@@ -58,9 +25,10 @@ RINN inn_src inn 50
 XSWP vdd 0 sample inp topp bootstrap_switch
 XSWN vdd 0 sample inn topn bootstrap_switch
 
-* Load each top plate with the comparator
-CCMPP topp 0 30f    $ comparator input, an estimate until the comparator exists
-CCMPN topn 0 30f    $ comparator input, an estimate until the comparator exists
+* Load the top plates with the comparator and its latch
+* CLK is held high, so the comparator sits in reset as it does while the DAC settles.
+XCOMPARATOR vdd 0 vdd topp topn outp outn strongarm
+XLATCH vdd 0 outn outp q qb sr_latch
 
 * Drive the bottom plates
 * Swap state 0, so the copy set (B0 to B15) has the MSB role. The a halves and u start at VREF.
