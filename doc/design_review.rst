@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Held levels cannot show sampling distortion. At ss_cold a weak boost makes Ron depend on level, so a 490 kHz tone would lose SNDR that neither convert nor the model sees.
      - moderate
      - A tone run of switch and array at every corner, with its error against level and slope fed to the model.
-     - A first tone run at ss_cold is recorded in ``doc/failures.md`` or the README. The corner runs and the model's use are open (``sampling_tone``).
+     - A tone run at ss_cold of switch and array on transistors, outside CI. Ron is 120 to 191 ohm over 0 to 1 V there, not the 1 to 5 kohm of the case, and the error against level and slope leaves a dynamic part of 0.13 mV at most on one side and an estimated 0.01 mV differential. Inputs moved to 0, 0.5 and 1 V during the hold change the held plate by 3 uV at ff_hot. The corner runs and the model's use are open (``sampling_tone``), and so is the leakage with the plate itself near VSS (``hold_leakage``).
    * - C2
      - A controller that toggles SWAP but leaves the roles or start levels in place passes every row, because the transistor arrays have equal units.
      - moderate

@@ -19,16 +19,16 @@ Bootstrapped NMOS switches sample the inputs onto the top plates of two binary a
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematics with estimated wire loads, through `signoff` at the corner named. None is from an extracted layout yet. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and ff_hot (ff, 1.32 V, 105 C, bcs).
+Every figure below comes from a transistor-level simulation of the schematics with estimated wire loads, through `signoff run signoff/hagstone_sar.toml` at the corner named. The run column names the run that made each figure, and `build/signoff/hagstone_sar/spec/table.md` holds its table. None is from an extracted layout yet. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and ff_hot (ff, 1.32 V, 105 C, bcs).
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.57 | 0.57 | 0.71 | at most 2 LSB | transistors | RUN_CONVERT |
-| convert.power_uw, VDD only | 4.63 | 3.54 | 6.75 | at most 30 uW at tt | transistors | RUN_CONVERT |
-| convert.full_scale_vpp | 1.942 | 1.946 | 1.938 | 2 Vpp specified | transistors | RUN_CONVERT |
-| comparator_noise.vn_rms_mv, estimate from .noise | 0.159 | 0.120 | 0.212 | at most 0.5 mV rms | schematic | RUN_NOISE |
-| comparator_offset.vos_mv, sigma of 30 seeds | 2.88 | 2.80 | 3.06 | at most 6 mV | schematic | RUN_OFFSET |
-| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move | | 3.21 | | at most 35 ns at ss_cold | schematic, not yet extracted | RUN_SETTLE |
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.57 | 0.57 | 0.71 | at most 2 LSB | transistors | CI run of `make check`, 2026-12-23 |
+| convert.power_uw, VDD only | 4.63 | 3.54 | 6.72 | at most 30 uW at tt | transistors | CI run of `make check`, 2026-12-23 |
+| convert.full_scale_vpp | 1.942 | 1.946 | 1.938 | 2 Vpp specified | transistors | CI run of `make check`, 2026-12-23 |
+| comparator_noise.vn_rms_mv, estimate from .noise | 0.159 | 0.120 | 0.212 | at most 0.5 mV rms | schematic | CI run of `make check`, 2026-12-23 |
+| comparator_offset.vos_mv, sigma of 30 seeds | 2.88 | 2.80 | 3.06 | at most 6 mV | schematic | CI run of `make check`, 2026-12-23 |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move | | 3.21 | | at most 35 ns at ss_cold | schematic, not yet extracted | CI run of `make check`, 2026-12-23 |
 
 The rows of the model (DNL, SNDR, SFDR and the model's agreement with the transistors) and of the controller's own bench, reset test and flow are not built yet. They stand in `signoff/pending` with every other open item, and `make check` prints that list at its end.
 
@@ -99,4 +99,12 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. RUN_TIMES
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the CI run of `make check` on 2026-12-23, on an 8-core machine, it took this much CPU at each corner against a budget of 5 minutes.
+
+| corner | convert CPU time |
+|---|---|
+| tt | 290 s |
+| ss_cold | 265 s |
+| ff_hot | 292 s |
+
+signoff runs the corners side by side, so that whole CI run of `.ci/run` took 5 min 12 s of wall time. On a 2-core machine expect about three times as long.
