@@ -99,12 +99,12 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the CI run of `make check` on 2026-12-23, on an 8-core machine, it took this much CPU at each corner against a budget of 5 minutes.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the green CI run of `make check` on 2026-12-23, on an 8-core machine that ran the comparator's mismatch samples alongside, it took this much CPU at each corner against a budget of 5 minutes. The same bench alone at tt took 265 s.
 
 | corner | convert CPU time |
 |---|---|
-| tt | 290 s |
-| ss_cold | 265 s |
-| ff_hot | 292 s |
+| tt | 326 s |
+| ss_cold | 261 s |
+| ff_hot | 347 s |
 
-signoff runs the corners side by side, so that whole CI run of `.ci/run` took 5 min 12 s of wall time. On a 2-core machine expect about three times as long.
+signoff runs the corners side by side, so that whole run of `.ci/run` took 6 min 9 s of wall time. The budget is missed at tt and ff_hot under that load, and the miss is listed in `signoff/pending`. On a 2-core machine expect about three times as long.
