@@ -107,4 +107,4 @@ The convert bench simulates one conversion of reset and ten conversions, 11.1 us
 | ss_cold | 261 s |
 | ff_hot | 347 s |
 
-signoff runs the corners side by side, so that whole run of `.ci/run` took 6 min 9 s of wall time. The budget is missed at tt and ff_hot under that load, and the miss is listed in `signoff/pending`. On a 2-core machine expect about three times as long.
+signoff runs the corners side by side, so that whole run of `.ci/run` took 6 min 9 s of wall time. The budget is missed at tt and ff_hot under that load, and the miss is listed in `signoff/pending`. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
