@@ -1,5 +1,12 @@
 DAC top-plate settling after the weight-256 move
 
+* Blocks around the array
+.include ../design/bootstrap_switch.spice
+.include ../design/ref_driver.spice
+.include ../design/strongarm.spice
+.include ../design/sr_latch.spice
+.include ../design/vref_decap.spice
+
 * Ramp the supplies and reference from zero
 * Starting from 0 V gives a plain operating point. With the supplies up at t = 0 the solve
 * fails on the top plates, which float behind switches that are off.
@@ -10,11 +17,8 @@ VREFEXT vref_ext 0 PWL(0 0 10n {vref})
 RVREF vref_ext vref_bond 1
 LVREF vref_bond vref 1n
 
-* Decouple VREF on the IP side, as the core does
-XCREF0 vref 0 cap_cmim w=50u l=50u
-XCREF1 vref 0 cap_cmim w=50u l=50u
-XCREF2 vref 0 cap_cmim w=50u l=50u
-XCREF3 vref 0 cap_cmim w=50u l=50u
+* Decouple VREF on the IP side with the core's own decoupling
+XDECOUPLE vref 0 vref_decap
 
 * Sample the common mode, then hold
 VSAMPLE sample 0 PWL(0 0 20n 0 21n {vdd} 150n {vdd} 151n 0)

@@ -86,9 +86,5 @@ CWIRE_OUTP OUTP VSS 1f $ wire-load estimate, comparator to latch
 CWIRE_OUTN OUTN VSS 1f $ wire-load estimate, comparator to latch
 
 * Decouple the reference
-* Use four 50 um plates (15 pF) so that the 1 nH package rings out within a few ns of each move.
-XDECOUPLE0 VREF VSS cap_cmim w=50u l=50u $ 3.75 pF each, below the 5625 um2 plate limit
-XDECOUPLE1 VREF VSS cap_cmim w=50u l=50u $ 3.75 pF each, below the 5625 um2 plate limit
-XDECOUPLE2 VREF VSS cap_cmim w=50u l=50u $ 3.75 pF each, below the 5625 um2 plate limit
-XDECOUPLE3 VREF VSS cap_cmim w=50u l=50u $ 3.75 pF each, below the 5625 um2 plate limit
+XDECOUPLE VREF VSS vref_decap
 .ends sar_core
