@@ -38,6 +38,10 @@ XH TOP BOT cdac_units_32
 
 .subckt cdac_array TOP B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 VSS
 
+* Take the wiring from extraction
+* The drawn array is extracted with its wiring, so no wire loads are estimated here. Its
+* dummy ring has both plates on VSS, which LVS drops as shorted devices.
+
 * Place the copy set
 XS0A64 TOP B0 cdac_units_64
 XS0A32 TOP B1 cdac_units_32
@@ -73,43 +77,5 @@ XS1B2 TOP B28 cdac_units_2
 XS1B1 TOP B29 cdac_unit
 XS1U TOP B30 cdac_unit
 XS1D TOP B31 cdac_unit
-
-* Estimate the wire loads
-* These are estimates until the drawn array is extracted. The top plate takes 2% of the
-* array for its TopMetal1 route to the switch and comparator, inside the 3% budget.
-* Each bottom plate takes 3% of its piece for the Metal5 plates and route to its driver.
-CWTOP TOP VSS 37f    $ wire-load estimate, 2% of 1.85 pF
-CWB0 B0 VSS 6.94f    $ wire-load estimate, 3% of 64 units
-CWB1 B1 VSS 3.47f    $ wire-load estimate, 3% of 32 units
-CWB2 B2 VSS 1.74f    $ wire-load estimate, 3% of 16 units
-CWB3 B3 VSS 0.868f    $ wire-load estimate, 3% of 8 units
-CWB4 B4 VSS 0.434f    $ wire-load estimate, 3% of 4 units
-CWB5 B5 VSS 0.217f    $ wire-load estimate, 3% of 2 units
-CWB6 B6 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB7 B7 VSS 6.94f    $ wire-load estimate, 3% of 64 units
-CWB8 B8 VSS 3.47f    $ wire-load estimate, 3% of 32 units
-CWB9 B9 VSS 1.74f    $ wire-load estimate, 3% of 16 units
-CWB10 B10 VSS 0.868f    $ wire-load estimate, 3% of 8 units
-CWB11 B11 VSS 0.434f    $ wire-load estimate, 3% of 4 units
-CWB12 B12 VSS 0.217f    $ wire-load estimate, 3% of 2 units
-CWB13 B13 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB14 B14 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB15 B15 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB16 B16 VSS 6.94f    $ wire-load estimate, 3% of 64 units
-CWB17 B17 VSS 3.47f    $ wire-load estimate, 3% of 32 units
-CWB18 B18 VSS 1.74f    $ wire-load estimate, 3% of 16 units
-CWB19 B19 VSS 0.868f    $ wire-load estimate, 3% of 8 units
-CWB20 B20 VSS 0.434f    $ wire-load estimate, 3% of 4 units
-CWB21 B21 VSS 0.217f    $ wire-load estimate, 3% of 2 units
-CWB22 B22 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB23 B23 VSS 6.94f    $ wire-load estimate, 3% of 64 units
-CWB24 B24 VSS 3.47f    $ wire-load estimate, 3% of 32 units
-CWB25 B25 VSS 1.74f    $ wire-load estimate, 3% of 16 units
-CWB26 B26 VSS 0.868f    $ wire-load estimate, 3% of 8 units
-CWB27 B27 VSS 0.434f    $ wire-load estimate, 3% of 4 units
-CWB28 B28 VSS 0.217f    $ wire-load estimate, 3% of 2 units
-CWB29 B29 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB30 B30 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
-CWB31 B31 VSS 0.108f    $ wire-load estimate, 3% of 1 unit
 
 .ends cdac_array
