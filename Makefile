@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sar_cosim.so
 
-.PHONY: all cosim test typ check signoff pending corners mc sizing layout model sndr-long clean
+.PHONY: all cosim test typ check signoff pending corners mc crossings sizing layout rules model sndr-long clean
 
 all: cosim
 
@@ -17,7 +17,7 @@ $(COSIM): rtl/sar_controller.sv rtl/sar_cosim.sv benches/controller.inc scripts/
 	$(PYTHON) scripts/build_cosim.py
 
 # Run the product tests
-test: $(COSIM)
+test: $(COSIM) layout
 	$(PYTHON) -m pytest -v tests
 
 # Convert the eight levels at typical
@@ -26,7 +26,7 @@ typ: $(COSIM)
 	@grep '^convert:' build/signoff/hagstone_sar.sim.convert/spec/convert/tt/command.log
 
 # Build, test and sign off everything
-check: $(COSIM) test signoff pending
+check: $(COSIM) layout test rules signoff pending
 
 signoff: $(COSIM)
 	@for config in $(CONFIGS); do \
@@ -38,8 +38,32 @@ pending:
 	@echo "check: open items in signoff/pending"
 	@cat signoff/pending
 
+# Draw the unit array
+layout:
+	$(PYTHON) scripts/draw_array.py
+
+# Measure the own layout rules
+rules: layout
+	$(PYTHON) scripts/check_rules.py build/layout/cdac_array.gds
+
+# Sweep the device tables and write the sizes
+sizing:
+	$(PYTHON) scripts/sizing.py
+
+# Convert at every corner, and under mismatch
+corners: $(COSIM)
+	$(PYTHON) scripts/convert_runs.py corners -j 3
+
+mc: $(COSIM)
+	$(PYTHON) scripts/convert_runs.py mc -j 8
+
+# Run each block's shortest bench at the corner crossings
+crossings:
+	signoff sim benches/crossings.toml hold_droop comparator_noise dac_settle -j 8 --out build/signoff/crossings \
+	    --corner ff_hot_low,ss_hot_high,ff_hot_passive_wcs,ss_cold_passive_bcs
+
 # Name the targets that are not built yet
-corners mc sizing layout model sndr-long:
+model sndr-long:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 

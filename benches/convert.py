@@ -132,13 +132,14 @@ def main():
     vref = float(environment("SIGNOFF_VREF"))
     vcm = float(environment("SIGNOFF_VCM"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
     levels = LEVELS_V + FULL_SCALE_LEVELS_V
 
     if not COSIM_LIBRARY.is_file():
         raise SystemExit(f"convert: {COSIM_LIBRARY} is missing; run make cosim")
 
     # Write and run the deck
-    print(f"convert: corner {corner}, {len(levels)} conversions", flush=True)
+    print(f"convert: corner {corner}, mismatch seed {seed}, {len(levels)} conversions", flush=True)
     write_spiceinit(folder)
     deck, stop_ns = write_deck(folder, header, netlist, vdd, vref, vcm, levels)
     wall = time.monotonic()
