@@ -44,8 +44,9 @@ LHOLDN vdd outn 1k
 * Measure integration time
 let t_on=-1
 let t_end=-1
-* Keep the step off 20p, which stalls at a clock breakpoint with this kit's MOS models
-tran 10p 70n
+* Keep the step off 20p, which stalls at a clock breakpoint with this kit's MOS models, and stop
+* before the rising edge at 62.5 ns, where some pair sizes stall too
+tran 10p 60n
 let half=v(vdd)[0]/2
 let xcm=(v(xtime.integn)+v(xtime.integp))/2
 meas tran t_on when v(xtime.clock)=half rise=1

@@ -27,10 +27,66 @@ Fix: the bottom-plate discharge is two gate delays later. The spread between 0.0
 Cause: one NMOS at Vgs = 0 leaks about 2 nA/um at ff_hot, which moves the top plate by more than 10 mV over a hold.
 Fix: two devices in series with the middle node pulled to VDD in hold, so the output device sits at Vgs = -V(OUT). At mid-scale the hold error is 3 uV at ff_hot.
 
-## Hold leakage with the top plate near VSS (open)
+## Hold leakage with the top plate near VSS
 
-Cause: with the top plate below about 0.2 V the output device of the switch is at Vgs near 0 with its drain at VDD. At ff_hot it leaks 82 nA at 0 V and 1.7 nA at 0.15 V, against a budget of 1.27 nA. A plate sampled at 0.034 V rose 11.5 mV over a full hold.
-Status: the plate leaves that level at the first move, so the error in a conversion is estimated at 0.5 LSB at -0.9 V and 1.5 LSB at -1.0 V, at ff_hot only. A longer channel leaks more. Pulling the gate below VSS in hold or lifting the top plates after sampling would cure it, and both change the architecture.
+Cause: with the top plate below about 0.2 V the output device of the switch is at Vgs near 0 with its drain at VDD. At ff_hot it leaked 82.6 nA at 0 V, 38.0 nA at 0.03 V and 1.70 nA at 0.15 V, against a budget of about 1.2 nA. The `hold_droop` row, a plate sampled at 0.03 V and held for 9.5 periods, gave 7.66 LSB at ff_hot (`signoff sim signoff/hagstone_sar.toml hold_droop --corner ff_hot`).
+Fix: the fourth recorded attempt below. The first three took only the output device's gate below VSS and each made the 490 kHz tone error at ss_cold worse.
+
+## Attempt 1 at the hold leakage: output gate kicked, middle node lifted
+
+Change: a 2u/0.13u PMOS between the gate and a separate output gate, a 55 fF kick capacitor, and the middle node lifted to VDD less a threshold.
+Result: hold_droop 0.078 LSB at ff_hot, leakage 0.70 to 1.11 nA, but Ron rose to 235 ohm at ss_cold because the kick capacitor loaded the boosted gate, and the pedestal spread became +1.12 mV.
+
+## Attempt 2 at the hold leakage: longer isolating PMOS, larger boost
+
+Change: a 2u/0.5u PMOS, a 25 fF kick capacitor, the boost capacitor at 24u (870 fF), the middle node grounded after the kick, and a top cascode on the gate discharge.
+Result: hold_droop 0.035, 0.0099 and 0.0070 LSB at ff_hot, tt and ss_cold, Ron 106 to 175 ohm, worst terminal voltage 1.47 V, but the 490 kHz tone error at ss_cold rose from 0.033 mV to 0.90 mV.
+
+## Attempt 3 at the hold leakage: wider isolating PMOS
+
+Change: attempt 2 with a 4u/0.13u PMOS.
+Result: hold_droop 0.062 LSB at ff_hot and 0.071 LSB at its worst crossing, Ron 105 to 174 ohm, but the tone error was 0.77 mV at ss_cold and 2.89 mV at ff_hot, and the kick inverter overshot to 1.585 V at track start.
+Cause of the tone error: through the PMOS the output gate lags the switch gate and falls only to about |Vtp|. The input device turns off first, the floating middle node dips, and the half-on output device shares that dip with the plate, unevenly across levels.
+
+## Attempt 4 at the hold leakage: whole gate kicked through the discharge stack
+
+Change: the gate discharge stack ends on a local node NEG. A holder keeps NEG at VSS through track and the discharge, and a 110 fF kick takes NEG, and the gate with it, to about -0.23 V at ss_cold and -0.27 V at ff_hot once the gate is down. Both sampling devices keep one gate, so they turn off together as before.
+Result: hold_droop 0.137, 0.042 and 0.036 LSB at ff_hot, tt and ss_cold. Leakage into the plate at ff_hot is 0.84 nA at 0 V and 0.61 nA at 0.03 V. Ron is 112 to 182 ohm at ss_cold, the pedestal spread -1.36 mV, and the 490 kHz tone error 0.040 mV at ss_cold (0.033 mV before) and 0.34 mV at ff_hot (18.45 mV before). This switch is the one in the design.
+
+## Kick landed while the gate was still falling
+
+Cause: the holder was released one gate after CKD and the kick came two gates later, which at ff_hot was before the gate had discharged. NEG reached only -0.06 V and rose to +0.12 V by the end of the hold.
+Fix: a slow rise on CKDB and a second delay stage before KICK.
+
+## Off current of XMPTOP flooded the floating gate
+
+Cause: at 4u/0.13u with about 1.5 V across it, XMPTOP put 31.6 nA onto the gate and NEG at ff_hot.
+Fix: length 0.4 um, and the boost capacitor raised to 22u to win back the Ron that the longer device cost.
+
+## Longer holder leaked more
+
+Cause: the kit's reverse short-channel effect. A 1u/0.25u holder leaked 15 nA against 7 nA for 2u/0.13u at Vgs = 0 and ff_hot.
+Fix: a minimum-length holder.
+
+## Gate current of the discharge stack drained NEG
+
+Cause: with VDD on their gates over a channel near -0.2 V, each 2u device of the stack draws about 0.93 nA of gate current at ff_hot, 13 to 20 nA onto NEG with the junctions and the holder.
+Fix: a 340 fF reservoir on NEG. NEG rises about 35 mV over the hold at ff_hot.
+
+## Slower gate fall bent the pedestal
+
+Cause: a 0.5u holder, or a top cascode on the stack, slowed the gate's fall. The pedestal spread became -2.39 mV and the ss_cold tone error 0.112 mV.
+Fix: three 3u devices in the stack and no top cascode, giving -1.36 mV and 0.040 mV.
+
+## Comparator offset of the first generated pair
+
+Cause: the first cut of `make sizing` gave the whole 4 mV offset target to the input pair and drew it with one finger. The pair came out at 3.7u and the offset at 5.11 mV at tt, with only 0.9 mV of margin.
+Fix: the target is now 3 mV with 1 mV left to the latch, and the pair has an even finger count. The generated pair is 7.3u with ng=2, and the offset sigma is 2.99 mV at tt.
+
+## Noise bench stalled with a 3.9u pair
+
+Cause: with a 3.9u, ng=2 pair from the first sizing targets, ngspice stopped with 'timestep too small' at the clock's rising edge at 62.5 ns in `benches/comparator_noise.sp`, after the figure was measured. Other pair sizes ran.
+Fix: the bench's timing transient now stops at 60 ns, before that edge, since its measures end by about 37 ns. The sizing targets changed too, and the generated 7.3u pair runs at every corner.
 
 ## Boost capacitor bottom plate undershot at track start
 
@@ -56,3 +112,28 @@ Fix: the comment was reworded.
 
 Cause: Icarus does not fully support constant bit selects in always_* processes.
 Fix: `decision[9]` and `decision[1]` are taken out in continuous assignments.
+
+## Unit top plate failed the TopMetal1 width rule
+
+Cause: the kit's cmim PCell draws a 1.26 um TopMetal1 plate on a 1.5 um unit, under the 1.64 um width of TM1.a.
+Fix: `scripts/draw_array.py` runs a 1.64 um TopMetal1 stripe down each column at a 3.28 um pitch, which also clears TM1.b.
+
+## Extracted top plate coupled to a floating substrate
+
+Cause: the first drawn array had no substrate tie, so extraction put 13.7 fF of the top plate's capacitance on an unconnected substrate node.
+Fix: one `ptap1` under the corner dummy, stacked up to the Metal5 VSS ring.
+
+## Edge columns unbalanced the two 64-unit halves
+
+Cause: with whole columns a piece, the edge columns lack a neighbouring stripe, so S0A64 had about 0.03 fF less top-plate coupling a unit than S1A64, and the halves differed by 0.28 LSB.
+Fix: the outer columns are shared out by quarters, so every 64 and 32-unit half gets equal shares of the edge, the stripe ends and the cross stripes. The spread fell to about 0.05 LSB.
+
+## Middle bar loaded the weight-8 units
+
+Cause: a TopMetal1 bar in a widened gap between rows 7 and 8 added 0.13 fF to each unit beside it, an error of +0.14 LSB on weight 8.
+Fix: cross stripes over rows 7 and 8, shared in proportion between the pieces. The error fell to 0.05 LSB.
+
+## Top-plate parasitic of the first drawn array
+
+Cause: the first cut had 29.3 fF from the top plate to VSS, mostly sidewall coupling from the stripes to the grounded dummy plates. Ring gaps of 1 and 2 um gave 24.0 and 21.7 fF, stripe ends and dummy plate edges moved 0.12 um inside the MIM gave 26.9 fF, and stripes across every row gave 28.3 fF.
+Fix: a 1 um ring gap, inset plate edges and Metal5 plates grown to 0.24 um from their neighbours, so the stripes' fringe lands on the units' own bottom plates. The drawn array has 17.1 fF to VSS, 0.93% of the array.
