@@ -86,8 +86,9 @@ XCORE VDD VSS VREF VIP VIN CLK SAMPLE
 {controller}
 * Relax the tolerances, since the XSPICE devices cut trtol to 1 for the whole run.
 * At reltol 1e-4 and trtol 1 the tt run took 20 minutes and gave the same codes.
+* Cap the step at 2 ns, since with 4 ns one mismatch seed stalled at a comparator clock edge.
 .option method=gear reltol=1e-3
-.tran 1n {stop_ns}n 0 4n
+.tran 1n {stop_ns}n 0 2n
 .control
 set xtrtol=7
 save i(vsupply) v(valid) v(swap) {codes}

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D4. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Top-plate parasitic shrinks the DAC range, so inputs near +-1.0 V read 0 or 1023.
      - moderate
      - Parasitic budget of 3% of the array. The convert bench prints the measured full scale and the codes at +-1.0 V.
-     - ``convert.full_scale_vpp``, ``convert.code_plus_1v0`` and ``convert.code_minus_1v0`` at every corner.
+     - ``convert.full_scale_vpp``, ``convert.code_plus_1v0`` and ``convert.code_minus_1v0`` at every corner, on the extracted array since D4.
    * - R7
      - The MSB residue at decision 2 lands on the weight-128 codes in both states, so a DAC that passes the 35 ns row fails the DNL row.
      - moderate
      - 25 ns to 0.5 LSB at ss_cold is a design limit, and the model takes its residue from the settle deck.
-     - ``dac_settle.settle_ns`` at ss_cold. The model's use of it is open (``model``).
+     - ``dac_settle.settle_ns`` at ss_cold on the extracted array, in ``signoff/cdac_array.toml`` and ``signoff/hagstone_sar.toml``. The model's use of it is open (``model``).
    * - R8
      - The noise budget added to 0.77 mV rms, which gives 58.2 dB against the 59 dB stretch.
      - moderate
@@ -61,9 +61,29 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Held levels cannot show sampling distortion. At ss_cold a weak boost makes Ron depend on level, so a 490 kHz tone would lose SNDR that neither convert nor the model sees.
      - moderate
      - A tone run of switch and array at every corner, with its error against level and slope fed to the model.
-     - A tone run at ss_cold of switch and array on transistors, outside CI. Ron is 120 to 191 ohm over 0 to 1 V there, not the 1 to 5 kohm of the case, and the error against level and slope leaves a dynamic part of 0.13 mV at most on one side and an estimated 0.01 mV differential. Inputs moved to 0, 0.5 and 1 V during the hold change the held plate by 3 uV at ff_hot. The corner runs and the model's use are open (``sampling_tone``), and so is the leakage with the plate itself near VSS (``hold_leakage``).
+     - A tone run at ss_cold of switch and array on transistors, outside CI. Ron is 120 to 191 ohm over 0 to 1 V there, not the 1 to 5 kohm of the case, and the error against level and slope leaves a dynamic part of 0.13 mV at most on one side and an estimated 0.01 mV differential. Inputs moved to 0, 0.5 and 1 V during the hold change the held plate by 3 uV at ff_hot. The leakage with the plate itself near VSS is mended under D1, where the tone error is 0.040 mV at ss_cold and 0.34 mV at ff_hot (``signoff sim benches/switch_char.toml switch_tone``). The model's use of the tone error is open (``sampling_tone``).
    * - C2
      - A controller that toggles SWAP but leaves the roles or start levels in place passes every row, because the transistor arrays have equal units.
      - moderate
      - The controller's own sequence test checks the exchanged roles and start levels word by word. The controller bench will drive unequal pieces.
      - ``tests/test_cosim.py``. The bench with a different error on each piece is open (``controller_bench``).
+   * - D1
+     - A plate sampled at 0.03 V sits beside an output device at Vgs = 0 with VDD across it. At ff_hot the switch leaks 38 nA into it and the plate drifts 7.66 LSB by the last decision, so a -1 dBFS tone is compressed at both ends.
+     - serious
+     - The gate discharge stack ends on a local node that a 110 fF kick takes about 0.25 V below VSS once the gate is down, so both sampling devices hold at a negative Vgs. Three earlier attempts that kicked only the output device's gate are recorded in ``doc/failures.md``.
+     - The ``hold_droop`` row of ``signoff/hagstone_sar.toml`` at every corner, the crossings (``make crossings``) and ``benches/switch_char.toml`` (Ron, leakage, pedestal and tone).
+   * - D2
+     - Stability and start-up. The converter has no feedback amplifier and no bias circuit, so no stability or start-up row applies. Its only stored states are the boost capacitors, the kicked node of the switch and the controller.
+     - none
+     - Reset holds the hold state (R5), where the boost capacitors charge and the kicked node settles.
+     - The convert bench is the start-up run. It ramps the supply from zero, holds reset for one conversion, and its first conversion after reset (-0.9 V) is an end point of the fit, at every corner.
+   * - D3
+     - The settle bench repeated the core's four VREF decoupling plates, so a change to the core's decoupling would not reach the settle row.
+     - minor
+     - The decoupling is one block, ``design/vref_decap.spice``, which the core and the settle bench both place.
+     - ``dac_settle`` and ``convert``, which both simulate ``vref_decap``.
+   * - D4
+     - Full scale depends on the top-plate parasitic, which was an estimate until the array was drawn.
+     - moderate
+     - The array is drawn and extracted, and its top plate has 17.1 fF to VSS and 179 fF to the bottom-plate wiring, which moves with the DAC. The shortfall stays listed (``full_scale``).
+     - ``convert.full_scale_vpp`` at every corner on the extracted array, recorded in the README as gain error.

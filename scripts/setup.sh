@@ -16,7 +16,7 @@ fi
 
 # Check the tools that come with the machine
 missing=0
-for tool in ngspice verilator iverilog yosys signoff python3; do
+for tool in ngspice verilator iverilog yosys klayout signoff python3; do
     if command -v "$tool" >/dev/null 2>&1; then
         echo "setup: found $tool at $(command -v "$tool")"
     else

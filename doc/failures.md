@@ -103,6 +103,11 @@ Fix: every supply and source in `benches/dac_settle.sp` ramps from 0 V.
 Cause: any XSPICE device makes ngspice reduce trtol to 1 for the whole transient, and reltol was 1e-4. The tt run took 1185 s of CPU against the 5-minute budget.
 Fix: `set xtrtol=7` restores the usual truncation tolerance and reltol is 1e-3. The codes at tt are the same as with the tight settings.
 
+## Convert bench stalled under one mismatch seed
+
+Cause: with a 4 ns maximum step, `make mc` stopped with 'timestep too small' at 9.157 us under seed 4 at both ss_cold and ff_hot, at a falling clock edge of the comparator during the track phase of the +1.0 V conversion. The other 18 seeds ran.
+Fix: the maximum step is 2 ns. The failed ss_cold run then finished in 266 s of CPU. A run with xtrtol 5 in place of 7 also finished, in 307 s.
+
 ## Verilator read a comment as a pragma
 
 Cause: a `//` comment in the wrapper began with the word Verilator, which Verilator reads as a pragma (BADVLTPRAGMA).
