@@ -19,9 +19,20 @@ Bootstrapped NMOS switches sample the inputs onto the top plates of two binary a
 
 ## Results
 
-Every figure below comes from a transistor-level simulation through `signoff`, at the corner named. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). The source column says whether the unit array was the extracted layout or every block was a schematic with estimated wire loads. The sampling switch, drivers, comparator, latch and decoupling are schematics with junction areas and wire-load estimates in every row. The run column names the run that made each figure. `build/signoff/NAME/spec/table.md` holds each run's table.
+Every figure below comes from a transistor-level simulation through `signoff`, at the corner named. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). The source column says where the unit array was its extracted layout. The sampling switch, drivers, comparator, latch and decoupling are schematics with junction areas and wire-load estimates in every row. The paragraph below the table names the run that made the figures, and `build/signoff/NAME/spec/table.md` holds each run's table.
 
-@RESULTS@
+| figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.57 | 0.43 | at most 2 LSB | transistors, extracted array |
+| convert.power_uw, VDD only | 5.06 | 3.99 | 7.25 | at most 30 uW at tt | transistors, extracted array |
+| convert.full_scale_vpp | 1.967 | 1.967 | 1.963 | 2 Vpp specified | transistors, extracted array |
+| comparator_noise.vn_rms_mv, estimate from .noise | 0.153 | 0.113 | 0.198 | at most 0.5 mV rms | schematic |
+| comparator_offset.vos_mv, sigma of 30 seeds | 2.99 | 2.92 | 3.15 | at most 6 mV | schematic |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move | | 4.33 | | at most 35 ns at ss_cold | extracted array, in both configurations |
+| hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array |
+| cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 |
+
+Every figure in this table comes from the clean-clone run of `.ci/run` on 2026-12-24 (`make check`, with `signoff run` on `signoff/hagstone_sar.toml` and `signoff/cdac_array.toml`). `signoff/cdac_array.toml` ended in SIGNOFF PASS. `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN, since the rows of the model and the controller stand in `signoff/pending`. Both planted faults were caught. LVS caught the shared bottom-plate track in the layout, and the offset row caught the comparator's input pair entered a decade too narrow.
 
 The rows of the model (DNL, SNDR, SFDR and the model's agreement with the transistors) and of the controller's own bench, reset test and flow are not built yet. They stand in `signoff/pending` with every other open item, and `make check` prints that list at its end.
 
@@ -177,12 +188,12 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the green CI run of `make check` on 2026-12-23, on an 8-core machine that ran the comparator's mismatch samples alongside, it took this much CPU at each corner against a budget of 5 minutes. The same bench alone at tt took 265 s.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the clean-clone run of `.ci/run` on 2026-12-24, on an 8-core machine where signoff ran the three corners side by side, it took this much CPU at each corner against the plan's budget of 5 minutes.
 
 | corner | convert CPU time |
 |---|---|
-| tt | 326 s |
-| ss_cold | 261 s |
-| ff_hot | 347 s |
+| tt | 300 s |
+| ss_cold | 269 s |
+| ff_hot | 314 s |
 
-signoff runs the corners side by side, so that whole run of `.ci/run` took 6 min 9 s of wall time. The budget is missed at tt and ff_hot under that load, and the miss is listed in `signoff/pending`. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
+That whole run of `.ci/run` took 8 min 4 s of wall time. The budget is missed at ff_hot and only just met at tt, and the miss is listed in `signoff/pending`. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
