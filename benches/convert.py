@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hagstone.measure import MeasurementError, endpoint_fit  # noqa: E402
+from hagstone.ngspice import failure, write_spiceinit  # noqa: E402
 
 PERIOD_NS = 62.5
 CYCLES = 16
@@ -25,7 +26,6 @@ FULL_SCALE_LEVELS_V = [1.0, -1.0]
 BITS = 10
 CODES_PER_VOLT = 2**BITS / 2.0
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "sar_cosim.so"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def environment(name):
@@ -102,13 +102,6 @@ wrdata convert.dat i(vsupply) v(valid) v(swap) {codes}
     return path, stop_ns
 
 
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def read_record(path):
     """Columns of a wrdata file, whose every second column repeats the time."""
     if not path.is_file():
@@ -152,9 +145,9 @@ def main():
     if result.returncode != 0:
         print(result.stdout[-3000:], result.stderr[-3000:], sep="\n")
         raise SystemExit(f"convert: ngspice exited with {result.returncode}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if marker in result.stdout or marker in result.stderr:
-            raise SystemExit(f"convert: ngspice reported '{marker}'; see {folder / 'convert.log'}")
+    marker = failure(result.stdout, result.stderr)
+    if marker:
+        raise SystemExit(f"convert: ngspice reported '{marker}'; see {folder / 'convert.log'}")
 
     # Read each conversion's code and swap state
     time_s, values = read_record(folder / "convert.dat")

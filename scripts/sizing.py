@@ -14,11 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hagstone import sizing  # noqa: E402
+from hagstone.ngspice import KIT, failure, write_spiceinit  # noqa: E402
 from hagstone.sizing import SizingError  # noqa: E402
 
 OUT = ROOT / "build" / "sizing"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 PARALLEL_RUNS = 2
 
 # Sweep grid
@@ -76,14 +75,8 @@ PRE_WIRE_FF = 1.0
 MIN_WIDTH_UM = 0.15
 
 
-def write_spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {MODELS / 'osdi' / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def model_lines(section, temp):
-    return f".lib {MODELS / 'models' / 'cornerMOSlv.lib'} {section}\n.temp {temp}\n"
+    return f".lib {KIT / 'models' / 'cornerMOSlv.lib'} {section}\n.temp {temp}\n"
 
 
 def instance_name(width_um, length_um):
@@ -193,9 +186,9 @@ def run_deck(name, text):
     seconds = time.monotonic() - start
     if result.returncode != 0:
         raise SizingError(f"{name}: ngspice exited with {result.returncode}; see {folder / (name + '.log')}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if marker in result.stdout or marker in result.stderr:
-            raise SizingError(f"{name}: ngspice reported '{marker}'; see {folder / (name + '.log')}")
+    marker = failure(result.stdout, result.stderr)
+    if marker:
+        raise SizingError(f"{name}: ngspice reported '{marker}'; see {folder / (name + '.log')}")
     print(f"sizing: {name} done in {seconds:.1f} s", flush=True)
     return folder
 

@@ -145,6 +145,7 @@ The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wc
 | `rtl/sar_cosim.sv` | its wrapper for ngspice's d_cosim, with words of at most 32 bits |
 | `benches/` | the signoff benches, `controller.inc`, which puts the controller into a deck, and the configurations of the runs outside CI (`mc.toml`, `crossings.toml`, `switch_char.toml`) |
 | `hagstone/measure.py` | endpoint fit, code-density DNL and coherent FFT |
+| `hagstone/ngspice.py` | the start-up file and failure markers of the project's own ngspice runs |
 | `hagstone/records.py` | reads the convert bench's record of codes, swap states and errors |
 | `hagstone/rules.py` | the own LU.b and wide-line spacing checks |
 | `hagstone/sizing.py` | the sizing tables and the writer of generated sizes |
