@@ -32,7 +32,7 @@ Every figure below comes from a transistor-level simulation through `signoff`, a
 | hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 |
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on 2026-12-24 (`make check`, with `signoff run` on `signoff/hagstone_sar.toml` and `signoff/cdac_array.toml`). `signoff/cdac_array.toml` ended in SIGNOFF PASS. `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN, since the rows of the model and the controller stand in `signoff/pending`. Both planted faults were caught. LVS caught the shared bottom-plate track in the layout, and the offset row caught the comparator's input pair entered a decade too narrow.
+Every figure in this table comes from the last clean-clone run of `.ci/run` on 2026-12-24, whose figures equal those of the run before it (`make check`, with `signoff run` on `signoff/hagstone_sar.toml` and `signoff/cdac_array.toml`). `signoff/cdac_array.toml` ended in SIGNOFF PASS. `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN, since the rows of the model and the controller stand in `signoff/pending`. Both planted faults were caught. LVS caught the shared bottom-plate track in the layout, and the offset row caught the comparator's input pair entered a decade too narrow.
 
 The rows of the model (DNL, SNDR, SFDR and the model's agreement with the transistors) and of the controller's own bench, reset test and flow are not built yet. They stand in `signoff/pending` with every other open item, and `make check` prints that list at its end.
 
@@ -189,12 +189,12 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the clean-clone run of `.ci/run` on 2026-12-24, on an 8-core machine where signoff ran the three corners side by side, it took this much CPU at each corner against the plan's budget of 5 minutes.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the last clean-clone run of `.ci/run` on 2026-12-24, on an 8-core machine where signoff ran the three corners side by side, it took this much CPU at each corner against the plan's budget of 5 minutes. The run before it, with the same circuits and benches, took 300, 269 and 314 s.
 
 | corner | convert CPU time |
 |---|---|
-| tt | 300 s |
-| ss_cold | 269 s |
-| ff_hot | 314 s |
+| tt | 262 s |
+| ss_cold | 240 s |
+| ff_hot | 284 s |
 
-That whole run of `.ci/run` took 8 min 4 s of wall time. The budget is missed at ff_hot and only just met at tt, and the miss is listed in `signoff/pending`. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
+That whole run of `.ci/run` took 7 min 23 s of wall time. The budget is met with little margin and was missed at ff_hot in the run before, so the item stays listed in `signoff/pending`. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
