@@ -1,0 +1,106 @@
+// Controller reset test
+
+`timescale 1ns / 1ps
+
+module controller_reset;
+
+  localparam real HALF_PERIOD = 31.25;
+  localparam int RESET_CYCLES = 4;
+  localparam int RUN_CYCLES = 34;
+  localparam int OUTPUT_BITS = 77;
+  localparam logic [31:0] DECISIONS = 32'hB5C3_9A61;
+
+  logic        CLK = 1'b0;
+  logic        RST_N = 1'b0;
+  logic        COMP = 1'bx;
+  logic        SAMPLE, VALID, SWAP;
+  logic [31:0] DRVP, DRVN;
+  logic [9:0]  CODE;
+
+  sar_controller controller (.*);
+
+  logic [OUTPUT_BITS - 1:0] outputs;
+  logic [OUTPUT_BITS - 1:0] seen_unknown = '0;
+  logic [3:0] reset_levels = 4'bz01x;
+  int unknown_bits = 0;
+  int checks_in_reset = 0;
+  int checks_after_release = 0;
+  int reset_edges = 0;
+  int cycle = -1;
+
+  assign outputs = {SAMPLE, VALID, SWAP, CODE, DRVP, DRVN};
+
+  always #(HALF_PERIOD) CLK = ~CLK;
+
+  // Name an output bit by its place in outputs
+  function automatic string output_name(input int index);
+    if (index < 32) return $sformatf("DRVN[%0d]", index);
+    if (index < 64) return $sformatf("DRVP[%0d]", index - 32);
+    if (index < 74) return $sformatf("CODE[%0d]", index - 64);
+    if (index == 74) return "SWAP";
+    if (index == 75) return "VALID";
+    return "SAMPLE";
+  endfunction
+
+  // Look at every output bit
+  task automatic check(input string phase);
+    for (int i = 0; i < OUTPUT_BITS; i++) begin
+      if ($isunknown(outputs[i]) && !seen_unknown[i]) begin
+        seen_unknown[i] = 1'b1;
+        unknown_bits++;
+        $display("controller_reset: unknown %s at %0.2f ns, %s", output_name(i), $realtime, phase);
+      end
+    end
+  endtask
+
+  // Count reset edges and the cycles after release
+  always @(posedge CLK) begin
+    if (RST_N === 1'b0)
+      reset_edges++;
+    else
+      cycle++;
+  end
+
+  // Check 10 ns after every edge from the first reset edge on
+  always @(CLK) begin
+    #10;
+    if (reset_edges > 0) begin
+      if (RST_N === 1'b0) begin
+        check($sformatf("reset held, %0d edges in", reset_edges));
+        checks_in_reset++;
+      end else begin
+        check($sformatf("cycle %0d after release", cycle));
+        checks_after_release++;
+      end
+    end
+  end
+
+  // Drive COMP just after each falling edge
+  // It is unknown, high or low in reset, unknown in the cycles whose decisions are
+  // ignored, and a fixed pattern of ones and zeros where a decision is registered.
+  always @(negedge CLK) begin
+    #2;
+    if (RST_N === 1'b0)
+      COMP = reset_levels[reset_edges % 4];
+    else if (cycle >= 0 && cycle % 16 >= 4 && cycle % 16 <= 13)
+      COMP = DECISIONS[cycle % 32];
+    else
+      COMP = 1'bx;
+  end
+
+  // Hold reset from time zero, release it, and run two conversions
+  initial begin
+    repeat (RESET_CYCLES) @(posedge CLK);
+    @(negedge CLK);
+    #1;
+    RST_N = 1'b1;
+    repeat (RUN_CYCLES) @(posedge CLK);
+    #20;
+    $display("controller_reset: checked %0d output bits at %0d points in reset and %0d after release",
+             OUTPUT_BITS, checks_in_reset, checks_after_release);
+    $display("controller_reset: counted %0d unknown output bits", unknown_bits);
+    $display("controller_reset: end of test");
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,312 @@
+"""Error and noise model of the converter"""
+
+from dataclasses import asdict, dataclass, field, fields, replace
+
+import numpy as np
+
+BITS = 10
+CODES = 2**BITS
+PIECES = 32
+SET_PIECES = 16
+
+# Units of each piece in one set: a halves, b halves, then u and d
+SET_UNITS = np.array([64, 32, 16, 8, 4, 2, 1, 64, 32, 16, 8, 4, 2, 1, 1, 1])
+PIECE_UNITS = np.concatenate([SET_UNITS, SET_UNITS])
+HALF_A = 0
+HALF_B = 7
+UNIT_U = 14
+UNIT_D = 15
+
+# State 0 starts the a halves and u at VREF, state 1 the b halves and d
+START_STATE0 = np.array([True] * 7 + [False] * 7 + [True, False])
+
+# Pieces 0 to 15 are the copy set, 16 to 31 the lower set
+COPY_SET = slice(0, SET_PIECES)
+LOWER_SET = slice(SET_PIECES, PIECES)
+
+BOLTZMANN = 1.380649e-23
+
+
+def start_levels(swap):
+    """Bottom-plate levels of all 32 pieces at the start of a conversion (True is VREF)."""
+    one_set = START_STATE0 if swap == 0 else ~START_STATE0
+    return np.concatenate([one_set, one_set])
+
+
+def roles(swap):
+    """Piece indices of the set in the MSB role and of the set in the lower role."""
+    copy = np.arange(SET_PIECES)
+    lower = copy + SET_PIECES
+    return (copy, lower) if swap == 0 else (lower, copy)
+
+
+def driver_words(decisions, swap):
+    """DRVP and DRVN after the moves of the given decisions (decision 1 first, True when P is higher)."""
+    decisions = [bool(d) for d in decisions]
+    drvp = start_levels(swap).copy()
+    drvn = start_levels(swap).copy()
+    msb_set, lower_set = roles(swap)
+    vref_unit = lower_set[UNIT_U if swap == 0 else UNIT_D]
+
+    # Move the whole MSB set on decision 1
+    if len(decisions) >= 1:
+        drvp[msb_set] = not decisions[0]
+        drvn[msb_set] = decisions[0]
+
+    # Move the half pairs of weights 128 to 2 on decisions 2 to 8
+    for j in range(2, min(len(decisions), 8) + 1):
+        pair = lower_set[[HALF_A + j - 2, HALF_B + j - 2]]
+        drvp[pair] = not decisions[j - 1]
+        drvn[pair] = decisions[j - 1]
+
+    # Drop the VREF unit on the higher side on decision 9
+    if len(decisions) >= 9:
+        drvp[vref_unit] = not decisions[8]
+        drvn[vref_unit] = decisions[8]
+    return drvp, drvn
+
+
+def code_decisions(code):
+    """The ten decisions of a code, decision 1 first."""
+    return [bool((code >> (BITS - 1 - bit)) & 1) for bit in range(BITS)]
+
+
+@dataclass
+class Parameters:
+    """Everything the model needs of one corner; capacitances in farads, voltages in volts."""
+
+    piece_p: np.ndarray                    # 32 piece capacitances, P side, top to bottom plate
+    piece_n: np.ndarray                    # 32 piece capacitances, N side
+    parasitic_p: float                     # rest of the P top plate's capacitance in the netlist
+    parasitic_n: float
+    vref: float = 1.0
+    vcm: float = 0.5
+    attenuation_levels: np.ndarray = field(default_factory=lambda: np.array([0.0]))
+    attenuation: np.ndarray = field(default_factory=lambda: np.array([1.0]))
+    sampling_gain: float = 1.0             # held differential over input differential
+    sampling_offset: float = 0.0           # held differential at zero input
+    comparator_offset: float = 0.0         # added to P minus N before the decision
+    comparator_noise: float = 0.0          # rms, each decision
+    temperature_k: float = 300.15
+    settle_residue: float = 0.0            # share of the last move not settled at the next decision
+    leak_levels: np.ndarray = field(default_factory=lambda: np.array([0.5]))   # held plate levels
+    leak_drift: np.ndarray = field(default_factory=lambda: np.array([0.0]))    # drift to the last decision
+    piece_units: np.ndarray = field(default_factory=lambda: PIECE_UNITS.copy())
+    unit_capacitance: float = 0.0
+    unit_sigma: float = 0.0                # relative sigma of one unit
+    source: str = "model"
+
+    @property
+    def total_p(self):
+        return float(np.sum(self.piece_p)) + self.parasitic_p
+
+    @property
+    def total_n(self):
+        return float(np.sum(self.piece_n)) + self.parasitic_n
+
+    @property
+    def lsb(self):
+        return 2.0 * self.vref / CODES
+
+
+def parameters_record(parameters):
+    """The parameters as plain numbers and lists, for a JSON record."""
+    return {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in asdict(parameters).items()}
+
+
+def parameters_from_record(record):
+    """Parameters from a record that parameters_record wrote; a missing or unknown key is refused."""
+    names = {item.name for item in fields(Parameters)}
+    if set(record) != names:
+        raise ValueError(f"parameter record differs in {sorted(set(record) ^ names)}")
+    values = {key: np.array(value, dtype=float) if isinstance(value, list) else value for key, value in record.items()}
+    values["piece_units"] = values["piece_units"].astype(int)
+    return Parameters(**values)
+
+
+def check_sigma(parameters):
+    """Refuse a unit sigma that is missing, zero or far from a MIM unit's."""
+    sigma = parameters.unit_sigma
+    if sigma is None or not np.isfinite(sigma) or sigma <= 0.0:
+        raise ValueError(f"unit sigma is {sigma}: the mismatch deck gave no spread, so no mismatch would be modelled")
+    if not 0.001 <= sigma <= 0.05:
+        raise ValueError(f"unit sigma is {sigma:.4%}, outside 0.1% to 5%: the mismatch deck is wrong")
+
+
+def draw_pieces(parameters, seeds):
+    """Piece capacitances of both sides for each seed, each piece the sum of its own unit draws."""
+    check_sigma(parameters)
+    piece_p = np.empty((len(seeds), PIECES))
+    piece_n = np.empty((len(seeds), PIECES))
+    spread = parameters.unit_sigma * parameters.unit_capacitance * np.sqrt(parameters.piece_units)
+    for row, seed in enumerate(seeds):
+        generator = np.random.default_rng([20261224, int(seed)])
+        piece_p[row] = parameters.piece_p + spread * generator.standard_normal(PIECES)
+        piece_n[row] = parameters.piece_n + spread * generator.standard_normal(PIECES)
+    return piece_p, piece_n
+
+
+def move_steps(piece_p, piece_n, parasitic_p, parasitic_n, vref, swap):
+    """Top-plate steps of the nine moves, for each row of piece capacitances.
+
+    Returns four arrays of shape (rows, 9): the P plate's fall and the N plate's rise when the
+    decision finds P higher, and the P plate's rise and the N plate's fall when it finds N higher.
+    """
+    piece_p = np.atleast_2d(piece_p)
+    piece_n = np.atleast_2d(piece_n)
+    start = start_levels(swap)
+    msb_set, lower_set = roles(swap)
+    total_p = piece_p.sum(axis=1) + parasitic_p
+    total_n = piece_n.sum(axis=1) + parasitic_n
+
+    # Group the pieces that each move can switch
+    groups = [msb_set]
+    groups += [lower_set[[HALF_A + j, HALF_B + j]] for j in range(7)]
+    groups += [np.array([lower_set[UNIT_U if swap == 0 else UNIT_D]])]
+
+    steps = np.zeros((4, piece_p.shape[0], 9))
+    for move, group in enumerate(groups):
+        at_vref = group[start[group]]
+        at_vss = group[~start[group]]
+        steps[0, :, move] = vref * piece_p[:, at_vref].sum(axis=1) / total_p
+        steps[1, :, move] = vref * piece_n[:, at_vss].sum(axis=1) / total_n
+        steps[2, :, move] = vref * piece_p[:, at_vss].sum(axis=1) / total_p
+        steps[3, :, move] = vref * piece_n[:, at_vref].sum(axis=1) / total_n
+
+    # Keep the unit move to the VREF unit on one side
+    steps[1, :, 8] = 0.0
+    steps[2, :, 8] = 0.0
+    return steps
+
+
+def attenuation_at(parameters, held):
+    """Effective DAC attenuation at a held differential, interpolated from the transistor run."""
+    return np.interp(held, parameters.attenuation_levels, parameters.attenuation)
+
+
+def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, with_noise=True):
+    """Codes of differential inputs vin, shape (rows, samples), one row a set of piece capacitances.
+
+    swap gives each sample's swap state. Noise is drawn from generator when with_noise is set.
+    """
+    piece_p = parameters.piece_p[None, :] if piece_p is None else np.atleast_2d(piece_p)
+    piece_n = parameters.piece_n[None, :] if piece_n is None else np.atleast_2d(piece_n)
+    vin = np.atleast_2d(np.asarray(vin, dtype=float))
+    swap = np.broadcast_to(np.asarray(swap, dtype=int), vin.shape[-1:])
+    rows, samples = piece_p.shape[0], vin.shape[1]
+    vin = np.broadcast_to(vin, (rows, samples))
+    if with_noise and generator is None:
+        raise ValueError("noise needs a seeded generator")
+
+    # Sample, with kT/C of both plates
+    held = parameters.sampling_offset + parameters.sampling_gain * vin
+    if with_noise:
+        total = 0.5 * (parameters.total_p + parameters.total_n)
+        ktc = np.sqrt(2.0 * BOLTZMANN * parameters.temperature_k / total)
+        held = held + ktc * generator.standard_normal((rows, samples))
+    scale = attenuation_at(parameters, held)
+
+    # Spread the hold drift over the decisions
+    plate_p = parameters.vcm + 0.5 * vin
+    plate_n = parameters.vcm - 0.5 * vin
+    drift = (np.interp(plate_p, parameters.leak_levels, parameters.leak_drift)
+             - np.interp(plate_n, parameters.leak_levels, parameters.leak_drift))
+
+    # Take both swap states' steps
+    steps = [move_steps(piece_p, piece_n, parameters.parasitic_p, parameters.parasitic_n, parameters.vref, state)
+             for state in (0, 1)]
+    state_one = swap == 1
+
+    plate = held.copy()
+    code = np.zeros((rows, samples), dtype=int)
+    last_step = np.zeros((rows, samples))
+    for bit in range(BITS):
+        seen = plate - parameters.settle_residue * last_step + drift * (bit + 1) / BITS
+        seen = seen + parameters.comparator_offset
+        if with_noise and parameters.comparator_noise > 0.0:
+            seen = seen + parameters.comparator_noise * generator.standard_normal((rows, samples))
+        decision = seen > 0.0
+        code = (code << 1) | decision
+        if bit == BITS - 1:
+            break
+
+        # Step the plates for this decision
+        step = np.zeros((rows, samples))
+        for state in (0, 1):
+            p_fall, n_rise, p_rise, n_fall = (steps[state][k][:, bit][:, None] for k in range(4))
+            higher = -(p_fall + n_rise)
+            lower = p_rise + n_fall
+            mask = state_one if state == 1 else ~state_one
+            step = np.where(mask[None, :], np.where(decision, higher, lower), step)
+        step = scale * step
+        plate = plate + step
+        last_step = step
+    return code
+
+
+def ideal_codes(vin, vref=1.0):
+    """Codes of an ideal 10-bit converter over +-vref."""
+    vin = np.asarray(vin, dtype=float)
+    return np.clip(np.floor(vin / (2.0 * vref) * CODES + CODES / 2), 0, CODES - 1).astype(int)
+
+
+def alternating_swap(samples, first=0):
+    """Swap states of consecutive conversions."""
+    return (np.arange(samples) + first) % 2
+
+
+def nominal(parameters):
+    """The same corner with every random term off."""
+    return replace(parameters, comparator_noise=0.0)
+
+
+# Records of the model bench
+DNL_SAMPLES = 2**17
+DNL_OVERRANGE = 1.05
+TONE_SAMPLES = 4096
+TONE_CYCLES = 2003
+TONE_DBFS = -1.0
+SEED_CHUNK = 10
+
+
+def ramp(parameters, samples=DNL_SAMPLES):
+    """A linear ramp a little past full scale, for code density."""
+    span = DNL_OVERRANGE * parameters.vref
+    return np.linspace(-span, span, samples)
+
+
+def tone(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
+    """A coherent tone at dbfs of the 2 * vref peak-to-peak full scale."""
+    amplitude = parameters.vref * 10.0 ** (dbfs / 20.0)
+    phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
+    return amplitude * np.sin(phase + 0.1)
+
+
+def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0):
+    """Codes of one record for each seed, rows in seed order, the seeds taken a chunk at a time."""
+    seeds = list(seeds)
+    swap = alternating_swap(len(vin)) if rotation else np.zeros(len(vin), dtype=int)
+    codes = np.empty((len(seeds), len(vin)), dtype=int)
+    for start in range(0, len(seeds), SEED_CHUNK):
+        chunk = seeds[start:start + SEED_CHUNK]
+        piece_p, piece_n = draw_pieces(parameters, chunk)
+        generator = np.random.default_rng([20261224, purpose, *chunk])
+        codes[start:start + len(chunk)] = convert(parameters, vin[None, :], swap, piece_p, piece_n,
+                                                  generator=generator, with_noise=with_noise)
+    return codes
+
+
+def dnl_by_seed(parameters, seeds, rotation=True, with_noise=True):
+    """DNL of every inner code from code density, one row a seed."""
+    from hagstone.measure import code_density_dnl
+
+    codes = seed_codes(parameters, seeds, ramp(parameters), rotation, with_noise, purpose=1)
+    return np.array([code_density_dnl(row, BITS, minimum_hits=64) for row in codes])
+
+
+def tone_by_seed(parameters, seeds, with_noise=True):
+    """Spectrum figures of the coherent tone, one a seed."""
+    from hagstone.measure import coherent_spectrum
+
+    codes = seed_codes(parameters, seeds, tone(parameters), True, with_noise, purpose=2)
+    return [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in codes], codes

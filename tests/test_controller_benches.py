@@ -1,0 +1,120 @@
+"""Controller bench and reset test readers"""
+
+import numpy as np
+import pytest
+
+from benches import controller_bench, controller_reset
+from benches.controller_bench import BenchError
+from hagstone.model import PIECE_UNITS, Parameters
+
+MAIN_LINES = 4
+RESETS = 2
+
+BENCH_SUMMARY = [
+    "controller_bench: checked 4 conversions in swap state 0",
+    "controller_bench: checked 3 conversions in swap state 1",
+    "controller_bench: checked 2 resets in the middle of a conversion",
+    "controller_bench: checked 120 cycles",
+]
+
+RESET_SUMMARY = [
+    "controller_reset: checked 77 output bits at 7 points in reset and 68 after release",
+]
+
+
+def say(message):
+    print(f"test_controller_benches: {message}", flush=True)
+
+
+def bench_output(misses, counted=None, summary=BENCH_SUMMARY, end=True):
+    lines = ["controller_bench: loaded 32 pieces a side and 9 inputs from stimulus"]
+    lines += [f"controller_bench: miss at {100 + i}.00 ns, cycle 14, swap 1: CODE 3, expected 4 for input "
+              f"0.1 V (line {i})" for i in range(misses)]
+    lines += summary
+    lines += [f"controller_bench: counted {misses if counted is None else counted} misses"]
+    if end:
+        lines += ["controller_bench: end of bench"]
+    return "\n".join(lines) + "\n"
+
+
+def reset_output(names, counted=None, summary=RESET_SUMMARY, end=True):
+    lines = [f"controller_reset: unknown {name} at 41.25 ns, reset held, 1 edges in" for name in names]
+    lines += summary
+    lines += [f"controller_reset: counted {len(names) if counted is None else counted} unknown output bits"]
+    if end:
+        lines += ["controller_reset: end of test"]
+    return "\n".join(lines) + "\n"
+
+
+def test_bench_counts_misses():
+    say("reading a bench output with no miss and one with three")
+    clean = controller_bench.parse(bench_output(0), MAIN_LINES, RESETS)
+    assert clean["misses"] == 0
+    assert clean["checked"] == {0: 4, 1: 3}
+    assert controller_bench.parse(bench_output(3), MAIN_LINES, RESETS)["misses"] == 3
+
+
+@pytest.mark.parametrize("output, reason", [
+    (bench_output(2, counted=1), "a count below the misses printed"),
+    (bench_output(0, counted=2), "a count above the misses printed"),
+    (bench_output(0, end=False), "no end marker"),
+    (bench_output(0, summary=BENCH_SUMMARY[1:]), "no tally of swap state 0"),
+    (bench_output(0, summary=BENCH_SUMMARY[:2] + BENCH_SUMMARY[3:]), "no tally of resets"),
+    (bench_output(0).replace("checked 2 resets", "checked 1 resets"), "a reset too few"),
+    (bench_output(0).replace("checked 3 conversions", "checked 1 conversions"), "too few conversions"),
+    (bench_output(0) + "controller_bench: end of bench\n", "two end markers"),
+    (bench_output(0).replace("checked 120 cycles", "checked 12O cycles"), "a garbled tally"),
+    ("ERROR: controller_bench.sv:156: $fscanf argument 5 is not assignable.\n" + bench_output(0),
+     "a simulator error"),
+    ("", "no output"),
+])
+def test_bench_refuses_bad_output(output, reason):
+    say(f"expecting a refusal for {reason}")
+    with pytest.raises(BenchError):
+        controller_bench.parse(output, MAIN_LINES, RESETS)
+
+
+def test_reset_names_unknown_bits():
+    say("reading a reset output with no unknown bit and one with two")
+    assert controller_reset.parse(reset_output([]))["unknown"] == []
+    assert controller_reset.parse(reset_output(["SWAP", "DRVP[3]"]))["unknown"] == ["SWAP", "DRVP[3]"]
+
+
+@pytest.mark.parametrize("output, reason", [
+    (reset_output(["SWAP"], counted=0), "a count below the bits named"),
+    (reset_output([], counted=1), "a count above the bits named"),
+    (reset_output(["SWAP", "SWAP"]), "a bit named twice"),
+    (reset_output([], end=False), "no end marker"),
+    (reset_output([], summary=[]), "no tally of checks"),
+    (reset_output([]).replace("7 points in reset", "0 points in reset"), "no check in reset"),
+    (reset_output([]).replace("68 after release", "0 after release"), "no check after release"),
+    (reset_output([]).replace("77 output bits", "76 output bits"), "a bit left out"),
+    ("VCD info: dumpfile waves.vcd opened for output.\n" + reset_output([]), "a line not understood"),
+    ("", "no output"),
+])
+def test_reset_refuses_bad_output(output, reason):
+    say(f"expecting a refusal for {reason}")
+    with pytest.raises(BenchError):
+        controller_reset.parse(output)
+
+
+def test_pieces_are_off_both_ways():
+    say("drawing the pieces and checking each error's size and the signs")
+    piece_p, piece_n = controller_bench.draw_pieces(np.random.default_rng(controller_bench.SEED))
+    error = np.concatenate([piece_p, piece_n]) / (np.concatenate([PIECE_UNITS, PIECE_UNITS])
+                                                  * controller_bench.UNIT_FARADS) - 1
+    assert np.all(np.abs(error) >= controller_bench.ERROR_LOW)
+    assert np.all(np.abs(error) <= controller_bench.ERROR_HIGH)
+    assert (error > 0).sum() == (error < 0).sum() == 32
+
+
+def test_input_on_a_decision_is_nudged():
+    # Zero input on an ideal array ties the first comparison exactly
+    say("nudging an input that ties a comparison, and leaving one clear of every decision")
+    ideal = PIECE_UNITS * controller_bench.UNIT_FARADS
+    parameters = Parameters(piece_p=ideal, piece_n=ideal, parasitic_p=0.0, parasitic_n=0.0)
+    vin, codes, nudged = controller_bench.clear_inputs(parameters, np.array([0.0, 0.1234567]))
+    assert nudged == 1
+    assert vin[0] == pytest.approx(controller_bench.NUDGE_V)
+    assert vin[1] == 0.1234567
+    assert codes[0][1] == codes[1][1] == 575

@@ -1,0 +1,129 @@
+"""Error and noise model"""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from hagstone import model
+from hagstone.measure import code_density_dnl
+
+UNIT = 3.6e-15
+SET_INDEX = np.arange(model.PIECES) % model.SET_PIECES
+
+
+def ideal(**changes):
+    pieces = model.PIECE_UNITS * UNIT
+    parameters = model.Parameters(piece_p=pieces.copy(), piece_n=pieces.copy(), parasitic_p=0.0, parasitic_n=0.0)
+    return replace(parameters, **changes)
+
+
+def ramp_dnl(parameters, rotation):
+    vin = model.ramp(parameters)
+    swap = model.alternating_swap(vin.size) if rotation else np.zeros(vin.size, dtype=int)
+    codes = model.convert(parameters, vin[None, :], swap, with_noise=False)[0]
+    return code_density_dnl(codes, model.BITS, minimum_hits=64)
+
+
+def mid_code(dnl):
+    # Entry i of a code-density DNL is code i + 1
+    return dnl[510], dnl[511]
+
+
+def test_ideal_model_gives_ideal_codes():
+    print("model: ideal array over the whole range in both swap states")
+    # Keep a quarter LSB off every code edge
+    vin = np.linspace(-0.99, 0.99, 4001) + 0.25 * 2.0 / model.CODES
+    for swap in (0, 1):
+        codes = model.convert(ideal(), vin[None, :], swap, with_noise=False)[0]
+        assert np.array_equal(codes, model.ideal_codes(vin))
+
+
+def test_driver_words_exchange_roles_and_start_levels():
+    print("model: driver words of the all-ones code in both states")
+    drvp, drvn = model.driver_words([True] * 10, 0)
+    assert not drvp[:16].any() and drvn[:16].all()
+    state0 = model.start_levels(0)
+    state1 = model.start_levels(1)
+    assert state0[model.HALF_A] and not state1[model.HALF_A]
+    assert np.array_equal(state0, ~state1)
+    drvp, drvn = model.driver_words([True] * 10, 1)
+    assert not drvp[16:].any() and drvn[16:].all()
+
+
+def test_one_copy_piece_off_cancels_at_mid_code_with_rotation_only():
+    print("model: copy set's 64-unit a half 1% high on the P side")
+    pieces = model.PIECE_UNITS * UNIT * np.where(np.arange(model.PIECES) == 0, 1.01, 1.0)
+    parameters = ideal(piece_p=pieces)
+    rotated = mid_code(ramp_dnl(parameters, rotation=True))
+    fixed = mid_code(ramp_dnl(parameters, rotation=False))
+    print(f"model: DNL at 511 and 512 {rotated} with rotation, {fixed} in state 0 alone")
+    assert max(abs(value) for value in rotated) < 0.02
+    assert max(abs(value) for value in fixed) > 0.5
+
+
+def test_a_against_b_mismatch_cancels_with_rotation_only():
+    print("model: a halves 0.1% high and b halves 0.1% low on the P side")
+    scale = np.where(SET_INDEX < 7, 1.001, np.where(SET_INDEX < 14, 0.999, 1.0))
+    parameters = ideal(piece_p=model.PIECE_UNITS * UNIT * scale)
+    rotated = mid_code(ramp_dnl(parameters, rotation=True))
+    fixed = mid_code(ramp_dnl(parameters, rotation=False))
+    print(f"model: DNL at 511 and 512 {rotated} with rotation, {fixed} in state 0 alone")
+    assert max(abs(value) for value in rotated) < 0.02
+    assert fixed[0] < -0.2 and fixed[1] > 0.2
+
+
+@pytest.mark.parametrize("sigma", [0.0, None, float("nan"), 0.5])
+def test_missing_zero_or_implausible_sigma_fails(sigma):
+    print(f"model: unit sigma {sigma} must stop the model")
+    parameters = ideal(unit_capacitance=UNIT, unit_sigma=sigma)
+    with pytest.raises(ValueError):
+        model.draw_pieces(parameters, [0])
+
+
+def test_mismatch_draws_follow_sigma_and_seed():
+    print("model: piece spread against unit sigma over 2000 seeds")
+    parameters = ideal(unit_capacitance=UNIT, unit_sigma=0.0067)
+    piece_p, _ = model.draw_pieces(parameters, range(2000))
+    relative = piece_p[:, 0] / (64 * UNIT) - 1.0
+    assert relative.std() == pytest.approx(0.0067 / 8, rel=0.1)
+    again, _ = model.draw_pieces(parameters, [7])
+    assert np.array_equal(again[0], piece_p[7])
+
+
+def test_ideal_tone_reaches_quantization_limit():
+    print("model: -1 dBFS coherent tone through the ideal model")
+    parameters = ideal(comparator_noise=0.0)
+    codes = model.convert(parameters, model.tone(parameters)[None, :], model.alternating_swap(model.TONE_SAMPLES),
+                          with_noise=False)[0]
+    from hagstone.measure import coherent_spectrum
+
+    spectrum = coherent_spectrum(codes.astype(float), model.TONE_CYCLES)
+    limit = 6.02 * model.BITS + 1.76 + model.TONE_DBFS
+    print(f"model: SNDR {spectrum.sndr_db:.2f} dB against {limit:.2f} dB")
+    assert spectrum.sndr_db == pytest.approx(limit, abs=0.2)
+
+
+def test_comparator_noise_lowers_sndr():
+    print("model: 1 mV rms comparator noise against none")
+    parameters = ideal(unit_capacitance=UNIT, unit_sigma=0.0067)
+    quiet = model.tone_by_seed(replace(parameters, comparator_noise=0.0), [0])[0][0].sndr_db
+    noisy = model.tone_by_seed(replace(parameters, comparator_noise=1e-3), [0])[0][0].sndr_db
+    print(f"model: {quiet:.2f} dB quiet, {noisy:.2f} dB noisy")
+    assert 53.0 < noisy < quiet - 3.0
+
+
+def test_noise_needs_a_generator():
+    with pytest.raises(ValueError):
+        model.convert(ideal(), np.zeros((1, 4)), 0, with_noise=True)
+
+
+def test_parameter_record_round_trip_and_refusal():
+    print("model: parameters through a JSON record")
+    parameters = ideal(unit_capacitance=UNIT, unit_sigma=0.0067, leak_levels=np.array([0.1, 0.9]))
+    record = model.parameters_record(parameters)
+    again = model.parameters_from_record(record)
+    assert np.array_equal(again.piece_p, parameters.piece_p) and again.unit_sigma == parameters.unit_sigma
+    del record["unit_sigma"]
+    with pytest.raises(ValueError):
+        model.parameters_from_record(record)
