@@ -16,7 +16,7 @@ fi
 
 # Check the tools that come with the machine
 missing=0
-for tool in ngspice verilator iverilog yosys klayout signoff python3; do
+for tool in ngspice verilator iverilog yosys openroad klayout signoff python3; do
     if command -v "$tool" >/dev/null 2>&1; then
         echo "setup: found $tool at $(command -v "$tool")"
     else
@@ -25,6 +25,7 @@ for tool in ngspice verilator iverilog yosys klayout signoff python3; do
     fi
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; missing=1; }
+[ -n "${FLOW_HOME:-}" ] && [ -d "$FLOW_HOME/platforms/ihp-sg13g2" ] || { echo "setup: FLOW_HOME does not hold the stock flow for ihp-sg13g2" >&2; missing=1; }
 [ "$missing" = 0 ] || exit 1
 
 # Make the Python environment
