@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sar_cosim.so
 
-.PHONY: all cosim test typ check signoff pending corners mc crossings sizing layout rules model sndr-long clean
+.PHONY: all cosim test typ check signoff pending corners mc crossings sizing layout rules model sndr-long datasheet clean
 
 all: cosim
 
@@ -62,10 +62,18 @@ crossings:
 	signoff sim benches/crossings.toml hold_droop comparator_noise dac_settle -j 8 --out build/signoff/crossings \
 	    --corner ff_hot_low,ss_hot_high,ff_hot_passive_wcs,ss_cold_passive_bcs
 
-# Name the targets that are not built yet
-model sndr-long:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# Run the error and noise model at every corner
+model: $(COSIM)
+	signoff sim signoff/hagstone_sar.toml model -j 3 --out build/signoff/model
+	@grep -h '^\(dnl_worst_lsb\|sndr_db\|sfdr_db\|cpu_s\) =' build/signoff/model/spec/model/*/command.log
+
+# Record long model runs from the last make model
+sndr-long:
+	$(PYTHON) scripts/sndr_long.py
+
+# Write the datasheet from the last whole signoff run and long records
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build/cosim build/signoff

@@ -11,6 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from hagstone import corner, model  # noqa: E402
+from hagstone.blocks import BlockRunError  # noqa: E402
 from hagstone.measure import MeasurementError, endpoint_fit  # noqa: E402
 from hagstone.ngspice import failure, write_spiceinit  # noqa: E402
 
@@ -125,7 +127,7 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
     vcm = float(environment("SIGNOFF_VCM"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    corner_name = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     levels = LEVELS_V + FULL_SCALE_LEVELS_V
 
@@ -133,19 +135,36 @@ def main():
         raise SystemExit(f"convert: {COSIM_LIBRARY} is missing; run make cosim")
 
     # Write and run the deck
-    print(f"convert: corner {corner}, mismatch seed {seed}, {len(levels)} conversions", flush=True)
+    print(f"convert: corner {corner_name}, mismatch seed {seed}, {len(levels)} conversions", flush=True)
     write_spiceinit(folder)
     deck, stop_ns = write_deck(folder, header, netlist, vdd, vref, vcm, levels)
     wall = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "convert.log").write_text(result.stdout + result.stderr)
+    with open(folder / "convert.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   text=True)
+
+        # Measure the model's blocks while the converter runs
+        # The block runs take a core of their own for about a minute beside the long run.
+        try:
+            parameters, model_log = corner.measure(folder / "model", header, netlist, vdd, vref, vcm, full=False)
+        except BlockRunError as error:
+            process.kill()
+            process.wait()
+            raise SystemExit(f"convert: model block run failed: {error}") from None
+        children = os.times()
+        model_cpu_s = children.children_user + children.children_system
+        returncode = process.wait()
+    output = (folder / "convert.log").read_text()
     children = os.times()
-    cpu_s = children.children_user + children.children_system
+    cpu_s = children.children_user + children.children_system - model_cpu_s
+    print(f"convert: the model's block runs took {model_cpu_s:.0f} s of CPU", flush=True)
     print(f"convert: ngspice took {cpu_s:.0f} s of CPU, {time.monotonic() - wall:.0f} s of wall time", flush=True)
-    if result.returncode != 0:
-        print(result.stdout[-3000:], result.stderr[-3000:], sep="\n")
-        raise SystemExit(f"convert: ngspice exited with {result.returncode}")
-    marker = failure(result.stdout, result.stderr)
+    for key in ("attenuation", "sampling_gain", "sampling_offset_mv", "comparator_offset_mv"):
+        print(f"convert: model {key} {model_log[key]}", flush=True)
+    if returncode != 0:
+        print(output[-3000:])
+        raise SystemExit(f"convert: ngspice exited with {returncode}")
+    marker = failure(output)
     if marker:
         raise SystemExit(f"convert: ngspice reported '{marker}'; see {folder / 'convert.log'}")
 
@@ -180,6 +199,15 @@ def main():
     for level, error in zip(LEVELS_V, fit.errors_lsb):
         print(f"convert: error at {level:+.4f} V is {error:+.2f} LSB", flush=True)
 
+    # Convert the same levels in the same swap states with the model
+    judged_swaps = np.array(swaps[: len(LEVELS_V)])
+    model_codes = model.convert(parameters, np.array(LEVELS_V)[None, :], judged_swaps, with_noise=False)[0]
+    differences = model_codes - judged.astype(int)
+    for level, code, state, difference in zip(LEVELS_V, model_codes, judged_swaps, differences):
+        position = model.code_position(parameters, level, state)
+        print(f"convert: model gives code {code} at {level:+.4f} V in swap state {state}, {difference:+d} LSB "
+              f"(model code position {position:.2f})", flush=True)
+
     # Average the supply power over the eight conversions
     start_s = FIRST_START_NS * 1e-9
     stop_s = (FIRST_START_NS + len(LEVELS_V) * CONVERSION_NS) * 1e-9
@@ -192,6 +220,7 @@ def main():
     print(f"full_scale_vpp = {2**BITS / fit.slope_codes_per_volt:.4f}")
     print(f"code_plus_1v0 = {codes[len(LEVELS_V)]}")
     print(f"code_minus_1v0 = {codes[len(LEVELS_V) + 1]}")
+    print(f"model_diff_lsb = {np.abs(differences).max():.4f}")
 
 
 if __name__ == "__main__":

@@ -16,9 +16,11 @@ VSAMPLE sample 0 PWL(0 0 50n 0 51n {vdd} 299n {vdd} 300n 0)
 
 * Sample the P plate at 0.03 V, then swap the inputs across the range
 * The P input rises to the far end after the first decision, so each switch's input side
-* sees both ends of the range while its plate is held.
-VINP inp_src 0 PWL(0 0 10n 0.03 340n 0.03 350n {2*vcm-0.03})
-VINN inn_src 0 PWL(0 0 10n {2*vcm-0.03} 340n {2*vcm-0.03} 350n 0.03)
+* sees both ends of the range while its plate is held. The model reruns this deck at other
+* plate levels by changing the parameter.
+.param plate = 0.03
+VINP inp_src 0 PWL(0 0 10n {plate} 340n {plate} 350n {2*vcm-plate})
+VINN inn_src 0 PWL(0 0 10n {2*vcm-plate} 340n {2*vcm-plate} 350n {plate})
 RINP inp_src inp 50
 RINN inn_src inn 50
 XSWP vdd 0 sample inp topp bootstrap_switch

@@ -310,3 +310,26 @@ def tone_by_seed(parameters, seeds, with_noise=True):
 
     codes = seed_codes(parameters, seeds, tone(parameters), True, with_noise, purpose=2)
     return [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in codes], codes
+
+
+def code_position(parameters, level, swap, span=None, steps=40):
+    """The model's code at a level with its place between the code's edges, as a real number.
+
+    The edges are found by bisection on the noiseless model, so 42.8 means the level sits 80% of
+    the way from the lower edge of code 42 to the upper one.
+    """
+    span = 2.0 * parameters.lsb if span is None else span
+    code = int(convert(parameters, np.array([[level]]), swap, with_noise=False)[0, 0])
+
+    def edge(outward):
+        inside, outside = level, level + outward * span
+        for _ in range(steps):
+            middle = 0.5 * (inside + outside)
+            if convert(parameters, np.array([[middle]]), swap, with_noise=False)[0, 0] == code:
+                inside = middle
+            else:
+                outside = middle
+        return 0.5 * (inside + outside)
+
+    low, high = edge(-1.0), edge(+1.0)
+    return code + (level - low) / (high - low)

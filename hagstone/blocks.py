@@ -1,0 +1,232 @@
+"""Block runs that give the model its parameters"""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from hagstone.model import PIECES
+from hagstone.ngspice import failure, write_spiceinit
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+DESIGN = ROOT / "design"
+UNIT_DECK_COUNT = 500
+UNIT_SIDE_UM = 1.5
+AC_FREQUENCY = 1e6
+HOLD_LEVELS_V = [0.03, 0.25]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BlockRunError(RuntimeError):
+    """A block run that failed or printed nothing to read."""
+
+
+def run_ngspice(folder, name, text):
+    """Run one deck in its own folder; return its output and CPU seconds."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    before = os.times()
+    wall = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise BlockRunError(f"{name}: ngspice exited with {result.returncode}; see {folder / (name + '.log')}")
+    marker = failure(result.stdout, result.stderr)
+    if marker:
+        raise BlockRunError(f"{name}: ngspice reported '{marker}'; see {folder / (name + '.log')}")
+    print(f"model: {name} took {cpu:.1f} s of CPU, {time.monotonic() - wall:.1f} s of wall time", flush=True)
+    return output, cpu
+
+
+def printed(output, name, deck="deck"):
+    """The one value that a deck printed as 'name = value'."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise BlockRunError(f"{deck}: expected one '{name} = value' line, found {len(values)}")
+    value = float(values[0])
+    if not np.isfinite(value):
+        raise BlockRunError(f"{deck}: {name} is {value}")
+    return value
+
+
+def plain_deck(path, header, netlist, cells):
+    """A plain bench deck with the corner's header and netlist in place of its block includes."""
+    lines = Path(path).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\s*\.include\s+(\S+)", line, flags=re.IGNORECASE)
+        if match:
+            target = (Path(path).parent / match.group(1)).resolve()
+            if target.parent == DESIGN and target.stem in cells:
+                continue
+            line = f".include {target}"
+        body.append(line)
+    return "\n".join([f"* {lines[0]}", f".include {header}", f".include {netlist}", *body, ""])
+
+
+def netlist_units(netlist, cell="cdac_array"):
+    """MIM units on each bottom-plate port of the array, counted through the netlist's hierarchy."""
+    subcircuits = {}
+    current = None
+    for raw in Path(netlist).read_text().splitlines():
+        line = raw.strip()
+        if line.startswith("+") and current is not None:
+            if not current["lines"]:
+                current["ports"] += line[1:].split()
+            else:
+                current["lines"][-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = {"ports": words[2:], "lines": []}
+            subcircuits[words[1].lower()] = current
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(line)
+    if cell not in subcircuits:
+        raise BlockRunError(f"{netlist}: no subcircuit {cell}")
+
+    def count(name, nets, totals):
+        for line in subcircuits[name]["lines"]:
+            words = [word for word in line.split() if "=" not in word]
+            if not words[0].lower().startswith("x"):
+                continue
+            master = words[-1].lower()
+            pins = [nets.get(pin, pin) for pin in words[1:-1]]
+            if master == "cap_cmim":
+                totals[(pins[0], pins[1])] = totals.get((pins[0], pins[1]), 0) + 1
+            elif master in subcircuits:
+                count(master, dict(zip(subcircuits[master]["ports"], pins)), totals)
+        return totals
+
+    ports = subcircuits[cell]["ports"]
+    top = ports[0]
+    totals = count(cell, {port: port for port in ports}, {})
+    units = np.array([totals.get((top, ports[1 + piece]), 0) for piece in range(PIECES)])
+    if np.any(units == 0):
+        raise BlockRunError(f"{netlist}: pieces {list(np.flatnonzero(units == 0))} have no MIM unit")
+    return units
+
+
+def piece_capacitances(folder, header, netlist):
+    """Each piece's capacitance to the top plate and the top plate's capacitance to VSS."""
+    sources = "\n".join(f"VPIECE{piece} b{piece} 0 0" for piece in range(PIECES))
+    ports = " ".join(f"b{piece}" for piece in range(PIECES))
+    currents = " ".join(f"i(vpiece{piece})" for piece in range(PIECES))
+    text = f"""* Piece capacitances of one array side
+.include {header}
+.include {netlist}
+VTOP top 0 dc {{vcm}} ac 1
+{sources}
+VGROUND ground 0 0
+XARRAY top {ports} ground cdac_array
+.ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
+.control
+run
+wrdata pieces.dat {currents} i(vground)
+.endc
+.end
+"""
+    run_ngspice(folder, "pieces", text)
+    capacitances = read_ac_capacitances(Path(folder) / "pieces" / "pieces.dat", PIECES + 1)
+    return capacitances[:PIECES], float(capacitances[PIECES])
+
+
+def read_ac_capacitances(path, count):
+    """Capacitances from the imaginary parts of an AC wrdata record of currents at 1 V."""
+    if not Path(path).is_file():
+        raise BlockRunError(f"{path}: the AC run wrote no record")
+    data = np.atleast_2d(np.loadtxt(path))
+    if data.shape[1] != 3 * count:
+        raise BlockRunError(f"{path}: {data.shape[1]} columns, expected {3 * count}")
+    imaginary = data[0, 2::3]
+    capacitances = np.abs(imaginary) / (2.0 * np.pi * AC_FREQUENCY)
+    if not np.all(np.isfinite(capacitances)):
+        raise BlockRunError(f"{path}: a capacitance is not a number")
+    return capacitances
+
+
+def unit_sigma(folder, header):
+    """Mean and relative sigma of the kit's MIM unit, with the kit's mismatch section loaded."""
+    text = Path(header).read_text()
+    match = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(cap_\w+)\s*$", text, flags=re.MULTILINE)
+    if not match:
+        raise BlockRunError(f"{header}: no cap corner to load the mismatch section of")
+    library, section = match.groups()
+    if section.endswith("_mismatch"):
+        section = section[: -len("_mismatch")]
+
+    # Swap the header's cap section for its mismatch twin
+    # ngspice keeps the first cap_cmim it reads, so loading the twin after the header has no effect.
+    corner = re.sub(r"^\.lib\s+\S*cornerCAP\.lib\s+cap_\w+\s*$", f".lib {library} {section}_mismatch",
+                    text, flags=re.MULTILINE)
+    units = "\n".join(
+        f"XUNIT{index} top b{index} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u\nVUNIT{index} b{index} 0 0"
+        for index in range(UNIT_DECK_COUNT)
+    )
+    currents = " ".join(f"i(vunit{index})" for index in range(UNIT_DECK_COUNT))
+    text = f"""* Mismatch of {UNIT_DECK_COUNT} MIM units
+{corner}
+VTOP top 0 dc 0 ac 1
+{units}
+.ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
+.control
+run
+wrdata units.dat {currents}
+.endc
+.end
+"""
+    run_ngspice(folder, "units", text)
+    values = read_ac_capacitances(Path(folder) / "units" / "units.dat", UNIT_DECK_COUNT)
+    mean = float(values.mean())
+    sigma = float(values.std(ddof=1) / mean)
+    return mean, sigma
+
+
+def comparator(folder, header, netlist, cells):
+    """Input-referred noise (a .noise estimate) and offset of the comparator, in volts."""
+    noise_output, _ = run_ngspice(folder, "comparator_noise",
+                                  plain_deck(BENCHES / "comparator_noise.sp", header, netlist, cells))
+    offset_output, _ = run_ngspice(folder, "comparator_offset",
+                                   plain_deck(BENCHES / "comparator_offset.sp", header, netlist, cells))
+    noise = printed(noise_output, "vn_rms_mv", "comparator_noise") * 1e-3
+    offset = printed(offset_output, "vos_mv", "comparator_offset") * 1e-3
+    return noise, offset
+
+
+def settling(folder, header, netlist, cells):
+    """Settling time of the weight-256 move to 0.5 LSB, in seconds, from the settle deck."""
+    output, _ = run_ngspice(folder, "dac_settle", plain_deck(BENCHES / "dac_settle.sp", header, netlist, cells))
+    return printed(output, "settle_ns", "dac_settle") * 1e-9
+
+
+def hold_drift(folder, header, netlist, cells, levels=HOLD_LEVELS_V):
+    """Top-plate drift from the sampling edge to the last decision at each held level, in volts."""
+    template = plain_deck(BENCHES / "hold_droop.sp", header, netlist, cells)
+    if ".param plate = 0.03" not in template:
+        raise BlockRunError("hold_droop.sp: no '.param plate = 0.03' line to set the level with")
+    plates, drifts = [], []
+    for level in levels:
+        output, _ = run_ngspice(folder, f"hold_{level:.2f}".replace(".", "v"),
+                                template.replace(".param plate = 0.03", f".param plate = {level}"))
+        for side in ("P", "N"):
+            match = re.search(rf"^{side} plate from ({NUMBER}) V,? moved ({NUMBER}) mV", output, flags=re.MULTILINE)
+            if not match:
+                raise BlockRunError(f"hold_droop at {level} V: no drift line for the {side} plate")
+            plates.append(float(match.group(1)))
+            drifts.append(float(match.group(2)) * 1e-3)
+    order = np.argsort(plates)
+    return np.array(plates)[order], np.array(drifts)[order]

@@ -1,0 +1,147 @@
+"""Model parameters of one corner"""
+
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from hagstone import blocks, model
+from hagstone.transfer import TransferError, run_transfer
+
+TRANSFER_LEVELS_V = [-0.9, -0.3, 0.3, 0.9]
+PERIOD_S = 62.5e-9
+
+# Give the DAC the half period less the bridge's 1 ns delay
+SETTLE_WINDOW_S = PERIOD_S / 2 - 1e-9
+SETTLE_STEP_LSB = 256
+SETTLE_BAND_LSB = 0.5
+
+
+def netlist_cells(netlist):
+    """Names of the subcircuits in the netlist that signoff hands the bench."""
+    names = re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not names:
+        raise blocks.BlockRunError(f"{netlist}: no subcircuit")
+    return names
+
+
+def header_temperature(header):
+    """The corner's temperature in kelvin, from the header's .temp line."""
+    match = re.search(r"^\.temp\s+(" + blocks.NUMBER + r")", Path(header).read_text(), flags=re.MULTILINE)
+    if not match:
+        raise blocks.BlockRunError(f"{header}: no .temp line")
+    return float(match.group(1)) + 273.15
+
+
+def settle_residue(settle_s):
+    """Share of a move still unsettled at the next decision, for a single pole that meets settle_s."""
+    if not settle_s > 0.0:
+        raise blocks.BlockRunError(f"settling time {settle_s} s is not positive")
+    tau = settle_s / math.log(SETTLE_STEP_LSB / SETTLE_BAND_LSB)
+    return math.exp(-SETTLE_WINDOW_S / tau)
+
+
+def transfer_points(parameters, levels):
+    """Each level with the driver words of its nominal code in swap state 0."""
+    codes = model.convert(parameters, np.array(levels), 0, with_noise=False)[0]
+    points = []
+    for level, code in zip(levels, codes):
+        drvp, drvn = model.driver_words(model.code_decisions(int(code)), 0)
+        points.append((level, drvp, drvn))
+    return points, codes
+
+
+def ideal_move(parameters, drvp, drvn):
+    """Differential top-plate step of a move from state 0's start pattern, from the netlist's capacitors."""
+    start = model.start_levels(0).astype(float)
+    step_p = parameters.vref * np.sum(parameters.piece_p * (drvp.astype(float) - start)) / parameters.total_p
+    step_n = parameters.vref * np.sum(parameters.piece_n * (drvn.astype(float) - start)) / parameters.total_n
+    return step_p - step_n
+
+
+def apply_transfer(parameters, points, results):
+    """Sampling gain and offset, and the DAC's effective attenuation against the held level."""
+    levels = np.array([point[0] for point in points])
+    held = np.array([result.held_p - result.held_n for result in results])
+    moved = np.array([result.moved_p - result.moved_n for result in results])
+    ideal = np.array([ideal_move(parameters, drvp, drvn) for _, drvp, drvn in points])
+    if np.any(np.abs(ideal) < 0.1):
+        raise blocks.BlockRunError("a transfer level moves the plates too little to measure attenuation")
+    gain, offset = np.polyfit(levels, held, 1)
+    attenuation = (moved - held) / ideal
+    if not np.all((attenuation > 0.9) & (attenuation < 1.05)):
+        raise blocks.BlockRunError(f"attenuation {attenuation} is implausible")
+    order = np.argsort(held)
+    return replace(parameters, sampling_gain=float(gain), sampling_offset=float(offset),
+                   attenuation_levels=held[order], attenuation=attenuation[order])
+
+
+def measure(folder, header, netlist, vdd, vref, vcm, full=True):
+    """Parameters of the corner from its block runs.
+
+    Without full, only the runs that move a code of the agreement run are made: the array, the
+    comparator and the transfer run. Settling leaves below 1e-6 LSB and the hold drift about
+    0.05 LSB in the model bench's runs, and the agreement run has no mismatch or noise.
+    """
+    folder = Path(folder).resolve()
+    header = Path(header).resolve()
+    netlist = Path(netlist).resolve()
+    cells = netlist_cells(netlist)
+    temperature = header_temperature(header)
+    log = {}
+
+    # Read the array's capacitors
+    units = blocks.netlist_units(netlist)
+    pieces, parasitic = blocks.piece_capacitances(folder, header, netlist)
+    log["pieces_ff"] = (pieces * 1e15).round(3).tolist()
+    log["top_to_vss_ff"] = round(parasitic * 1e15, 3)
+    log["units"] = units.tolist()
+    if not np.array_equal(units, model.PIECE_UNITS):
+        print(f"model: the netlist's pieces hold {units.tolist()} units, not the design's", flush=True)
+    parameters = model.Parameters(piece_p=pieces.copy(), piece_n=pieces.copy(), parasitic_p=parasitic,
+                                  parasitic_n=parasitic, vref=vref, vcm=vcm, temperature_k=temperature,
+                                  piece_units=units)
+
+    # Measure the comparator
+    noise, offset = blocks.comparator(folder, header, netlist, cells)
+    parameters = replace(parameters, comparator_noise=noise if full else 0.0, comparator_offset=-offset)
+    log["comparator_noise_mv"] = noise * 1e3
+    log["comparator_offset_mv"] = offset * 1e3
+
+    # Take the attenuation from the transistors
+    points, codes = transfer_points(parameters, TRANSFER_LEVELS_V)
+    try:
+        results = run_transfer(folder / "transfer", header, netlist, vdd, vref, vcm, points)
+    except TransferError as error:
+        raise blocks.BlockRunError(f"transfer: {error}") from None
+    parameters = apply_transfer(parameters, points, results)
+    log["transfer_levels_v"] = TRANSFER_LEVELS_V
+    log["transfer_codes"] = [int(code) for code in codes]
+    log["held_diff_v"] = [result.held_p - result.held_n for result in results]
+    log["moved_diff_v"] = [result.moved_p - result.moved_n for result in results]
+    log["attenuation"] = parameters.attenuation.tolist()
+    log["sampling_gain"] = parameters.sampling_gain
+    log["sampling_offset_mv"] = parameters.sampling_offset * 1e3
+
+    # Leave the terms below 0.1 LSB out of the agreement run
+    if not full:
+        return parameters, log
+
+    # Measure settling and hold drift
+    settle = blocks.settling(folder, header, netlist, cells)
+    plates, drifts = blocks.hold_drift(folder, header, netlist, cells)
+    parameters = replace(parameters, settle_residue=settle_residue(settle), leak_levels=plates, leak_drift=drifts)
+    log["settle_ns"] = settle * 1e9
+    log["settle_residue"] = parameters.settle_residue
+    log["hold_plates_v"] = plates.tolist()
+    log["hold_drift_mv"] = (drifts * 1e3).tolist()
+
+    # Measure the unit mismatch
+    unit, sigma = blocks.unit_sigma(folder, header)
+    parameters = replace(parameters, unit_capacitance=unit, unit_sigma=sigma)
+    model.check_sigma(parameters)
+    log["unit_ff"] = unit * 1e15
+    log["unit_sigma_percent"] = sigma * 100
+    return parameters, log
