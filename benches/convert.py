@@ -203,10 +203,14 @@ def main():
     judged_swaps = np.array(swaps[: len(LEVELS_V)])
     model_codes = model.convert(parameters, np.array(LEVELS_V)[None, :], judged_swaps, with_noise=False)[0]
     differences = model_codes - judged.astype(int)
-    for level, code, state, difference in zip(LEVELS_V, model_codes, judged_swaps, differences):
+    distances = []
+    for level, code, state, difference, measured in zip(LEVELS_V, model_codes, judged_swaps, differences, judged):
         position = model.code_position(parameters, level, state)
+        distances.append(max(measured - position, position - (measured + 1), 0.0))
         print(f"convert: model gives code {code} at {level:+.4f} V in swap state {state}, {difference:+d} LSB "
               f"(model code position {position:.2f})", flush=True)
+    print(f"convert: the model's code positions lie within {max(distances):.2f} LSB of the transistors' codes",
+          flush=True)
 
     # Average the supply power over the eight conversions
     start_s = FIRST_START_NS * 1e-9

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from hagstone import blocks, model
+from hagstone.sampling import SamplingRunError, run_sampling
 from hagstone.transfer import TransferError, run_transfer
 
 TRANSFER_LEVELS_V = [-0.9, -0.3, 0.3, 0.9]
@@ -78,6 +79,14 @@ def apply_transfer(parameters, points, results):
                    attenuation_levels=held[order], attenuation=attenuation[order])
 
 
+def sampling_table(sampled, levels=41, slopes=21):
+    """The switch run's fitted error on a grid of plate levels and slopes, for the model."""
+    level_grid = np.linspace(sampled.level_low, sampled.level_high, levels)
+    slope_grid = np.linspace(-sampled.slope_scale, sampled.slope_scale, slopes)
+    table = np.array([[float(sampled.error(level, slope)) for slope in slope_grid] for level in level_grid])
+    return {"sampling_levels": level_grid, "sampling_slopes": slope_grid, "sampling_errors": table}
+
+
 def measure(folder, header, netlist, vdd, vref, vcm, full=True):
     """Parameters of the corner from its block runs.
 
@@ -137,6 +146,16 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
     log["settle_residue"] = parameters.settle_residue
     log["hold_plates_v"] = plates.tolist()
     log["hold_drift_mv"] = (drifts * 1e3).tolist()
+
+    # Tabulate the sampled error of a tone
+    try:
+        sampled = run_sampling(folder / "sampling", header, netlist, vdd, vref, vcm)
+    except SamplingRunError as error:
+        raise blocks.BlockRunError(f"sampling: {error}") from None
+    parameters = replace(parameters, **sampling_table(sampled))
+    log["sampling_fit_residual_uv"] = sampled.residual * 1e6
+    level_part = sampled.level_part(np.linspace(sampled.level_low, sampled.level_high, 21))
+    log["sampling_error_mv"] = [float(level_part.min() * 1e3), float(level_part.max() * 1e3)]
 
     # Measure the unit mismatch
     unit, sigma = blocks.unit_sigma(folder, header)

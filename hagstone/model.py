@@ -91,6 +91,9 @@ class Parameters:
     settle_residue: float = 0.0            # share of the last move not settled at the next decision
     leak_levels: np.ndarray = field(default_factory=lambda: np.array([0.5]))   # held plate levels
     leak_drift: np.ndarray = field(default_factory=lambda: np.array([0.0]))    # drift to the last decision
+    sampling_levels: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))   # plate levels of the table
+    sampling_slopes: np.ndarray = field(default_factory=lambda: np.array([-1.0, 1.0]))  # source slopes, V/s
+    sampling_errors: np.ndarray = field(default_factory=lambda: np.zeros((2, 2)))      # one side's error, level by slope
     piece_units: np.ndarray = field(default_factory=lambda: PIECE_UNITS.copy())
     unit_capacitance: float = 0.0
     unit_sigma: float = 0.0                # relative sigma of one unit
@@ -179,15 +182,49 @@ def move_steps(piece_p, piece_n, parasitic_p, parasitic_n, vref, swap):
     return steps
 
 
+def side_error(parameters, level, slope):
+    """One side's sampled error at plate levels and source slopes, 1-D arrays, bilinear in the table."""
+    levels, slopes, table = parameters.sampling_levels, parameters.sampling_slopes, parameters.sampling_errors
+    level = np.clip(np.asarray(level, dtype=float), levels[0], levels[-1])
+    slope = np.clip(np.asarray(slope, dtype=float), slopes[0], slopes[-1])
+    by_slope = np.stack([np.interp(level, levels, table[:, k]) for k in range(len(slopes))], axis=-1)
+    column = np.clip(np.searchsorted(slopes, slope) - 1, 0, len(slopes) - 2)
+    weight = (slope - slopes[column]) / (slopes[column + 1] - slopes[column])
+    index = np.arange(level.size)
+    return (1.0 - weight) * by_slope[index, column] + weight * by_slope[index, column + 1]
+
+
+def sampling_error(parameters, vin, slope):
+    """Differential sampled error beyond the transfer run's line, for inputs vin moving at slope V/s.
+
+    The transfer run gives the held level's gain and offset from held inputs, so the static line
+    of this table is taken out and only its curvature and its slope terms are added.
+    """
+    vin = np.asarray(vin, dtype=float)
+    slope = np.broadcast_to(np.asarray(slope, dtype=float), vin.shape)
+    shape = vin.shape
+    vin, slope = vin.ravel(), slope.ravel()
+
+    def differential(inputs, slopes):
+        return (side_error(parameters, parameters.vcm + 0.5 * inputs, 0.5 * slopes)
+                - side_error(parameters, parameters.vcm - 0.5 * inputs, -0.5 * slopes))
+
+    grid = np.linspace(-parameters.vref, parameters.vref, 41)
+    line = np.polyfit(grid, differential(grid, np.zeros_like(grid)), 1)
+    return (differential(vin, slope) - np.polyval(line, vin)).reshape(shape)
+
+
 def attenuation_at(parameters, held):
     """Effective DAC attenuation at a held differential, interpolated from the transistor run."""
     return np.interp(held, parameters.attenuation_levels, parameters.attenuation)
 
 
-def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, with_noise=True):
+def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, with_noise=True, slope=None):
     """Codes of differential inputs vin, shape (rows, samples), one row a set of piece capacitances.
 
     swap gives each sample's swap state. Noise is drawn from generator when with_noise is set.
+    slope, the input's rate of change at each sampling edge in V/s, adds the sampled error of the
+    switch run; held inputs leave it out.
     """
     piece_p = parameters.piece_p[None, :] if piece_p is None else np.atleast_2d(piece_p)
     piece_n = parameters.piece_n[None, :] if piece_n is None else np.atleast_2d(piece_n)
@@ -200,6 +237,8 @@ def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, w
 
     # Sample, with kT/C of both plates
     held = parameters.sampling_offset + parameters.sampling_gain * vin
+    if slope is not None:
+        held = held + sampling_error(parameters, vin[0], slope)[None, :]
     if with_noise:
         total = 0.5 * (parameters.total_p + parameters.total_n)
         ktc = np.sqrt(2.0 * BOLTZMANN * parameters.temperature_k / total)
@@ -261,7 +300,7 @@ def nominal(parameters):
 
 
 # Records of the model bench
-DNL_SAMPLES = 2**17
+DNL_SAMPLES = 2**18
 DNL_OVERRANGE = 1.05
 TONE_SAMPLES = 4096
 TONE_CYCLES = 2003
@@ -275,6 +314,9 @@ def ramp(parameters, samples=DNL_SAMPLES):
     return np.linspace(-span, span, samples)
 
 
+SAMPLE_RATE = 1e6
+
+
 def tone(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
     """A coherent tone at dbfs of the 2 * vref peak-to-peak full scale."""
     amplitude = parameters.vref * 10.0 ** (dbfs / 20.0)
@@ -282,7 +324,15 @@ def tone(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
     return amplitude * np.sin(phase + 0.1)
 
 
-def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0):
+def tone_slope(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
+    """The tone's rate of change at each sampling edge, V/s."""
+    amplitude = parameters.vref * 10.0 ** (dbfs / 20.0)
+    omega = 2.0 * np.pi * cycles / samples * SAMPLE_RATE
+    phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
+    return amplitude * omega * np.cos(phase + 0.1)
+
+
+def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0, slope=None):
     """Codes of one record for each seed, rows in seed order, the seeds taken a chunk at a time."""
     seeds = list(seeds)
     swap = alternating_swap(len(vin)) if rotation else np.zeros(len(vin), dtype=int)
@@ -292,7 +342,7 @@ def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0
         piece_p, piece_n = draw_pieces(parameters, chunk)
         generator = np.random.default_rng([20261224, purpose, *chunk])
         codes[start:start + len(chunk)] = convert(parameters, vin[None, :], swap, piece_p, piece_n,
-                                                  generator=generator, with_noise=with_noise)
+                                                  generator=generator, with_noise=with_noise, slope=slope)
     return codes
 
 
@@ -308,7 +358,7 @@ def tone_by_seed(parameters, seeds, with_noise=True):
     """Spectrum figures of the coherent tone, one a seed."""
     from hagstone.measure import coherent_spectrum
 
-    codes = seed_codes(parameters, seeds, tone(parameters), True, with_noise, purpose=2)
+    codes = seed_codes(parameters, seeds, tone(parameters), True, with_noise, purpose=2, slope=tone_slope(parameters))
     return [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in codes], codes
 
 

@@ -18,6 +18,12 @@ CORE = ROOT / "design" / "sar_core.spice"
 
 PERIOD_NS = 62.5
 EDGE_NS = 1.0
+
+# Start SAMPLE and the drivers 2.6 ns after each rising clock edge, as the controller does
+# In the convert bench at tt, SAMPLE crosses half the supply 2.57 ns after CLK, through the
+# adc_bridge, d_cosim and dac_bridge. A 1 ns delay sampled during the comparator's reset kick and
+# left the high plate's pedestal 2 mV short, 0.2% of gain.
+CONTROL_DELAY_NS = 2.6
 RAMP_NS = 200.0
 CONDITION_START_NS = 4 * PERIOD_NS
 CONDITION_PERIODS = 2
@@ -125,13 +131,13 @@ def write_deck(folder, header, netlist, vdd, vref, vcm, points):
         "P": [(CONDITION_START_NS, vcm + first_level / 2)],
         "N": [(CONDITION_START_NS, vcm - first_level / 2)],
     }
-    sample = [(CONDITION_START_NS + EDGE_NS, vdd), (condition_end_ns + EDGE_NS, 0.0)]
+    sample = [(CONDITION_START_NS + CONTROL_DELAY_NS, vdd), (condition_end_ns + CONTROL_DELAY_NS, 0.0)]
 
     # Track each level, hold it, then move the drivers that differ and return them
     for (level, _, _), frame in zip(points, frames):
         inputs["P"].append((frame.start_ns, vcm + level / 2))
         inputs["N"].append((frame.start_ns, vcm - level / 2))
-        sample += [(frame.start_ns + EDGE_NS, vdd), (frame.sample_ns + EDGE_NS, 0.0)]
+        sample += [(frame.start_ns + CONTROL_DELAY_NS, vdd), (frame.sample_ns + CONTROL_DELAY_NS, 0.0)]
 
     # Move each driver that differs, then return it
     drivers = []
@@ -141,7 +147,7 @@ def write_deck(folder, header, netlist, vdd, vref, vcm, points):
             changes = []
             for frame, word in zip(frames, words):
                 final = vdd if word[index][piece] else 0.0
-                changes += [(frame.move_ns + EDGE_NS, final), (frame.restore_ns + EDGE_NS, level)]
+                changes += [(frame.move_ns + CONTROL_DELAY_NS, final), (frame.restore_ns + CONTROL_DELAY_NS, level)]
             drivers.append(f"VDRV{side}{piece} DRV{side}{piece} 0 pwl({pwl(level, changes)})")
     drivers = "\n".join(drivers)
 

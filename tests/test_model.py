@@ -127,3 +127,20 @@ def test_parameter_record_round_trip_and_refusal():
     del record["unit_sigma"]
     with pytest.raises(ValueError):
         model.parameters_from_record(record)
+
+
+def test_sampling_error_keeps_slope_and_curvature_only():
+    print("model: sampled error table with a line, a square and a delay")
+    levels = np.linspace(0.0, 1.0, 41)
+    slopes = np.linspace(-3e6, 3e6, 21)
+    delay = 0.3e-9
+    line = -0.011 - 0.002 * levels[:, None] + 0.0 * slopes[None, :]
+    square = 1e-4 * (levels[:, None] - 0.5) ** 3
+    table = line + square - delay * slopes[None, :]
+    parameters = ideal(sampling_levels=levels, sampling_slopes=slopes, sampling_errors=table)
+    vin = np.array([-0.8, 0.0, 0.8])
+    held_still = model.sampling_error(parameters, vin, np.zeros(3))
+    moving = model.sampling_error(parameters, vin, np.full(3, 2e6))
+    print(f"model: still {held_still}, moving {moving}")
+    assert np.max(np.abs(held_still)) < 2e-5
+    assert np.allclose(moving - held_still, -delay * 2e6, atol=1e-7)

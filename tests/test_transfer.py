@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hagstone.model import code_decisions, driver_words, start_levels
-from hagstone.transfer import TransferError, read_points, schedule, write_deck
+from hagstone.transfer import CONTROL_DELAY_NS, TransferError, read_points, schedule, write_deck
 
 CASE = Path(__file__).parent / "cases" / "transfer_record.dat"
 LEVELS = [-0.9, 0.3]
@@ -91,8 +91,9 @@ def test_deck_moves_only_the_differing_drivers(tmp_path):
                 assert line.endswith(f"pwl(0.000n {1.2 if start[piece] else 0})"), line
                 continue
             moved += 1
-            assert f"{frame.move_ns + 1:.3f}n {1.2 if start[piece] else 0} {frame.move_ns + 2:.3f}n" in line, line
-            assert f"{frame.restore_ns + 2:.3f}n {1.2 if start[piece] else 0})" in line, line
-    print(f"test_transfer: {moved} drivers move at {frame.move_ns + 1:.1f} ns", flush=True)
+            delay = CONTROL_DELAY_NS
+            assert f"{frame.move_ns + delay:.3f}n {1.2 if start[piece] else 0} {frame.move_ns + delay + 1:.3f}n" in line, line
+            assert f"{frame.restore_ns + delay + 1:.3f}n {1.2 if start[piece] else 0})" in line, line
+    print(f"test_transfer: {moved} drivers move at {frame.move_ns + CONTROL_DELAY_NS:.1f} ns", flush=True)
     assert moved == int(np.sum(drvp != start) + np.sum(drvn != start)) > 0
-    assert f"{frame.sample_ns + 1:.3f}n 1.2 {frame.sample_ns + 2:.3f}n 0" in deck
+    assert f"{frame.sample_ns + CONTROL_DELAY_NS:.3f}n 1.2 {frame.sample_ns + CONTROL_DELAY_NS + 1:.3f}n 0" in deck

@@ -142,3 +142,23 @@ Fix: cross stripes over rows 7 and 8, shared in proportion between the pieces. T
 
 Cause: the first cut had 29.3 fF from the top plate to VSS, mostly sidewall coupling from the stripes to the grounded dummy plates. Ring gaps of 1 and 2 um gave 24.0 and 21.7 fF, stripe ends and dummy plate edges moved 0.12 um inside the MIM gave 26.9 fF, and stripes across every row gave 28.3 fF.
 Fix: a 1 um ring gap, inset plate edges and Metal5 plates grown to 0.24 um from their neighbours, so the stripes' fringe lands on the units' own bottom plates. The drawn array has 17.1 fF to VSS, 0.93% of the array.
+
+## Unit mismatch deck saw no spread
+
+Cause: the model's first unit deck loaded the kit's cap mismatch section after signoff's header, whose own cap section had already defined cap_cmim. ngspice keeps the first definition, so all 500 units came out equal and the sigma was exactly zero, the case of review finding R4.
+Fix: the deck replaces the header's cap line with its mismatch twin. It gives 0.68% at every corner, and the model refuses a zero, missing or implausible sigma.
+
+## Transfer run's pedestal followed the tolerance
+
+Cause: at reltol 1e-3 each plate's pedestal came out 0.1 to 0.34 mV off a run at reltol 1e-4, and the held differential up to 0.25 mV off.
+Fix: the transfer run uses reltol 1e-4, which takes 143 s of CPU at tt instead of 62 s. trtol=1 at reltol 1e-3 came within 20 uV but took as long.
+
+## Transfer run's first point followed the start-up
+
+Cause: after the supply ramp the top plates float below VSS, and the boost charge at the start of a track depends on the plates' level before it, so the first point's held value moved by 60 to 90 uV with the length of the start-up.
+Fix: the deck tracks the first level for two periods after the ramp and holds for two before the first point.
+
+## Stock flow dropped the derate
+
+Cause: the stock flow rewrites the SDC with write_sdc between stages, and that leaves out set_timing_derate, so its repairs after the floorplan ran without the 5% derate.
+Fix: two hooks read the project's SDC again after clock tree synthesis and before global routing, and the bench sets the derate itself when it times the routed block.
