@@ -71,9 +71,10 @@ model: $(COSIM)
 sndr-long:
 	$(PYTHON) scripts/sndr_long.py
 
-# Write the datasheet from the last whole signoff run and long records
+# Write the datasheet from the last runs and long records
+SIGNOFF_RUNS ?= build/signoff/hagstone_sar
 datasheet:
-	$(PYTHON) scripts/datasheet.py --run-name "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_RUNS) --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build/cosim build/signoff

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - With fixed start levels the two swap states compare disjoint groups (a halves against b halves), so one piece 1% off leaves DNL(511) at -0.32 LSB instead of cancelling.
      - serious
      - The swap state also exchanges the start levels within both sets (a halves and u at VREF in state 0, b halves and d in state 1).
-     - ``tests/test_cosim.py`` checks both exchanges on the controller in ngspice. The convert bench runs both states on transistors. The model tests with one piece off are open (``model``).
+     - ``tests/test_model.py``: one 64-unit half of the copy set 1% off leaves DNL at 511 and 512 below 0.02 LSB with rotation and above 0.5 LSB in one state, and a-against-b mismatch of 0.1% alone cancels the same way. ``tests/test_cosim.py`` checks both exchanges on the controller in ngspice, and the controller bench holds both states' codes to the model's with a different error on each piece. The convert bench runs both states on transistors.
    * - R2
      - A 77-bit output vector does not build in ngspice's Verilator shim, and bits from 31 up are wrong in a 33 to 64-bit one.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The model's gain would be 1.5 to 2% off from the comparator's gate and the switch's junctions, which are not in the netlist's capacitors, so the codes at +-0.9 V disagree by 7 to 9 LSB.
      - serious
      - The model takes the effective attenuation from a transistor run at each corner.
-     - Open (``model_agreement``).
+     - ``hagstone/transfer.py`` samples four levels on the whole core at each corner and moves to each level's code pattern, and the model takes its gain and attenuation from that run. ``convert.model_diff_lsb`` (the ``model_agreement`` row) at every corner. Where a code differs, the model's code position lies within 0.03 LSB of the transistors' code.
    * - R4
      - Under signoff's header the kit's cap_cmim has no mismatch, so every model seed is the ideal array and the DNL row passes with nothing drawn.
      - serious
      - The model's unit deck loads the kit's cap mismatch section itself and stops on a zero or implausible sigma.
-     - Open (``model``).
+     - ``hagstone/blocks.py`` measures 500 kit units with the cap mismatch section swapped into the header, 0.68% at every corner, printed in the model bench's log. ``tests/test_model.py`` feeds a zero, missing, NaN and 50% sigma and expects a failure.
    * - R5
      - A reset that parks the controller in cycle 0 keeps SAMPLE high, so the boost capacitors never charge and the first conversion is wrong.
      - moderate
@@ -46,12 +46,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The MSB residue at decision 2 lands on the weight-128 codes in both states, so a DAC that passes the 35 ns row fails the DNL row.
      - moderate
      - 25 ns to 0.5 LSB at ss_cold is a design limit, and the model takes its residue from the settle deck.
-     - ``dac_settle.settle_ns`` at ss_cold on the extracted array, in ``signoff/cdac_array.toml`` and ``signoff/hagstone_sar.toml``. The model's use of it is open (``model``).
+     - ``dac_settle.settle_ns`` at ss_cold on the extracted array, in ``signoff/cdac_array.toml`` and ``signoff/hagstone_sar.toml``. The model bench reruns the settle deck at each corner and adds the residue to the next decision. The planted fault ``tests/faults/driver_width_decimal.patch`` settles in 30 ns at ss_cold, inside the settle row, and the ``dnl`` row catches it.
    * - R8
      - The noise budget added to 0.77 mV rms, which gives 58.2 dB against the 59 dB stretch.
      - moderate
      - Comparator 0.25 mV and mismatch 0.30 mV, 0.71 mV in all.
-     - ``comparator_noise.vn_rms_mv``. The SNDR rows are open (``model``).
+     - ``comparator_noise.vn_rms_mv`` and the ``sndr`` and ``sndr_stretch`` rows of the model.
    * - R9
      - CI would take 35 to 39 minutes against its 30-minute aim.
      - moderate
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Held levels cannot show sampling distortion. At ss_cold a weak boost makes Ron depend on level, so a 490 kHz tone would lose SNDR that neither convert nor the model sees.
      - moderate
      - A tone run of switch and array at every corner, with its error against level and slope fed to the model.
-     - A tone run at ss_cold of switch and array on transistors, outside CI. Ron is 120 to 191 ohm over 0 to 1 V there, not the 1 to 5 kohm of the case, and the error against level and slope leaves a dynamic part of 0.13 mV at most on one side and an estimated 0.01 mV differential. Inputs moved to 0, 0.5 and 1 V during the hold change the held plate by 3 uV at ff_hot. The leakage with the plate itself near VSS is mended under D1, where the tone error is 0.040 mV at ss_cold and 0.34 mV at ff_hot (``signoff sim benches/switch_char.toml switch_tone``). The model's use of the tone error is open (``sampling_tone``).
+     - A tone run at ss_cold of switch and array on transistors, outside CI. Ron is 120 to 191 ohm over 0 to 1 V there, not the 1 to 5 kohm of the case, and the error against level and slope leaves a dynamic part of 0.13 mV at most on one side and an estimated 0.01 mV differential. Inputs moved to 0, 0.5 and 1 V during the hold change the held plate by 3 uV at ff_hot. The leakage with the plate itself near VSS is mended under D1, where the tone error is 0.040 mV at ss_cold and 0.34 mV at ff_hot (``signoff sim benches/switch_char.toml switch_tone``). The model bench now runs ``hagstone/sampling.py`` at each corner (a 480 kHz tone through one switch onto a whole array side and the comparator) and adds its error against level and slope to the model's tone.
    * - C2
      - A controller that toggles SWAP but leaves the roles or start levels in place passes every row, because the transistor arrays have equal units.
      - moderate
      - The controller's own sequence test checks the exchanged roles and start levels word by word. The controller bench will drive unequal pieces.
-     - ``tests/test_cosim.py``. The bench with a different error on each piece is open (``controller_bench``).
+     - ``tests/test_cosim.py`` and the ``controller_bench`` row, whose bench gives the 64 pieces errors of 3% to 20% and holds 400 codes in both swap states to the model's. The planted bug ``tests/faults/start_levels_fixed.patch`` makes it fail.
    * - D1
      - A plate sampled at 0.03 V sits beside an output device at Vgs = 0 with VDD across it. At ff_hot the switch leaks 38 nA into it and the plate drifts 7.66 LSB by the last decision, so a -1 dBFS tone is compressed at both ends.
      - serious
@@ -87,3 +87,18 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - moderate
      - The array is drawn and extracted, and its top plate has 17.1 fF to VSS and 179 fF to the bottom-plate wiring, which moves with the DAC. The shortfall stays listed (``full_scale``).
      - ``convert.full_scale_vpp`` at every corner on the extracted array, recorded in the README as gain error.
+   * - D5
+     - The transfer run first opened the switches 1 ns after the clock edge, inside the comparator's reset kick, while the controller opens them 2.6 ns after it. The high plate's pedestal came out 2 mV short, so the model's gain was 0.2% high and its codes at +-0.9 V one LSB off.
+     - serious
+     - The transfer run starts SAMPLE and the drivers 2.6 ns after each rising edge, the delay measured in the convert bench at tt.
+     - ``convert.model_diff_lsb`` at every corner.
+   * - D6
+     - The extracted wiring adds about 1% more capacitance a unit to the small pieces than to the 64-unit halves, which leaves -0.24 LSB of DNL at the weight-128 and weight-64 code edges with no mismatch at all, and the swap does not cancel it.
+     - moderate
+     - None yet. The ``dnl`` row is met with it, 0.45 LSB at ff_hot at the worst of 100 seeds.
+     - The ``dnl`` row at every corner, which reads the pieces from the extracted array.
+   * - D7
+     - The held level depends on the plates' level before the track, because the boost charge at the start of a track follows it. A sample after +0.9 V differs from one after -0.9 V by 0.33 mV, and the first conversion after reset by about 0.26 mV.
+     - minor
+     - None. The model has no term for it, and it is listed (``sampling_memory``).
+     - The transfer run's frame checks and the convert bench's first conversion.

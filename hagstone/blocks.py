@@ -1,15 +1,13 @@
 """Block runs that give the model its parameters"""
 
-import os
 import re
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 
 from hagstone.model import PIECES
-from hagstone.ngspice import failure, write_spiceinit
+from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -32,18 +30,11 @@ def run_ngspice(folder, name, text):
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = os.times()
     wall = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise BlockRunError(f"{name}: ngspice exited with {result.returncode}; see {folder / (name + '.log')}")
-    marker = failure(result.stdout, result.stderr)
-    if marker:
-        raise BlockRunError(f"{name}: ngspice reported '{marker}'; see {folder / (name + '.log')}")
+    try:
+        output, cpu = run_batch(folder, deck.name, f"{name}.log")
+    except NgspiceError as error:
+        raise BlockRunError(f"{name}: {error}") from None
     print(f"model: {name} took {cpu:.1f} s of CPU, {time.monotonic() - wall:.1f} s of wall time", flush=True)
     return output, cpu
 

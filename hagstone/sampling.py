@@ -1,9 +1,7 @@
 """Sampling error of one switch"""
 
 import argparse
-import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hagstone.model import PIECES, start_levels
-from hagstone.ngspice import failure, write_spiceinit
+from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
 # Time the conversions as the converter does
 CONVERSION_NS = 1000.0
@@ -312,16 +310,10 @@ def run_sampling(folder, header, netlist, vdd, vref, vcm):
     # Write and run the deck
     write_spiceinit(folder)
     deck = write_deck(folder, header, netlist, vdd, vref, vcm)
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    (folder / LOG).write_text(result.stdout + result.stderr)
-    cpu_s = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    if result.returncode != 0:
-        raise SamplingRunError(f"ngspice exited with {result.returncode}; see {folder / LOG}")
-    marker = failure(result.stdout, result.stderr)
-    if marker:
-        raise SamplingRunError(f"ngspice reported '{marker}'; see {folder / LOG}")
+    try:
+        _, cpu_s = run_batch(folder, deck.name, LOG)
+    except NgspiceError as error:
+        raise SamplingRunError(str(error)) from None
     print(f"sampling: ngspice took {cpu_s:.1f} s of CPU for {WARM_UP + SAMPLES} conversions", flush=True)
 
     # Read and fit the samples

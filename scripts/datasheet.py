@@ -152,13 +152,14 @@ def plot_spectrum(record, output):
     plt.close(figure)
 
 
-def figure_table(values, limits, run_name):
-    lines = ["| Row | Limit | Unit | Least | Typical | Greatest | Worst corner | Source |",
-             "|---|---|---|---|---|---|---|---|"]
+def figure_table(values, limits, run_name, origins):
+    lines = ["| Row | Limit | Unit | Least | Typical | Greatest | Worst corner | Source | Run folder |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, spec in limits.items():
         corners = values.get(name, {})
+        about = spec["about"].replace("|", "\\|")
         if not corners:
-            lines.append(f"| {spec['about']} | {spec['bound']} | | | | | | not measured in {run_name} |")
+            lines.append(f"| {about} | {spec['bound']} | | | | | | not measured in {run_name} | |")
             continue
         numbers = {corner: value for corner, (value, _) in corners.items()}
         unit = next(iter(corners.values()))[1]
@@ -166,9 +167,9 @@ def figure_table(values, limits, run_name):
         worst = max(numbers, key=numbers.get) if spec["bound"].startswith("at most") else min(numbers, key=numbers.get)
         stretch = " (stretch)" if spec["stretch"] else ""
         lines.append(
-            f"| {spec['about']}{stretch} | {spec['bound']} | {unit} | {min(numbers.values()):.4g} | "
+            f"| {about}{stretch} | {spec['bound']} | {unit} | {min(numbers.values()):.4g} | "
             f"{'' if typical is None else f'{typical:.4g}'} | {max(numbers.values()):.4g} | {worst} | "
-            f"{SOURCES.get(name, 'bench')} |"
+            f"{SOURCES.get(name, 'bench')} | `{origins.get(name, '')}` |"
         )
     return "\n".join(lines)
 
@@ -219,10 +220,11 @@ def main():
     parser.add_argument("--run-name", required=True, help="how the signoff run was made, for the tables")
     arguments = parser.parse_args()
     folders = [ROOT / folder / "spec" for folder in arguments.signoff]
-    values = {}
+    values, origins = {}, {}
     for folder in folders:
         for row, corners in read_values(folder / "values.csv").items():
             values.setdefault(row, {}).update(corners)
+            origins[row] = str(folder.parent.relative_to(ROOT))
     runs = next((folder for folder in folders if (folder / "convert").is_dir()), None)
     models = next((folder for folder in folders if (folder / "model").is_dir()), None)
     if runs is None or models is None:
@@ -275,7 +277,7 @@ One conversion takes 16 periods of the 16 MHz clock, counted from the rising edg
 
 Least, typical and greatest are taken over the corners at which each row runs (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ff_hot at 1.32 V and 105 C). The logic rows run once.
 
-{figure_table(values, limits, arguments.run_name)}
+{figure_table(values, limits, arguments.run_name, origins)}
 
 ## Gain
 

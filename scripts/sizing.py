@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hagstone import sizing  # noqa: E402
-from hagstone.ngspice import KIT, failure, write_spiceinit  # noqa: E402
+from hagstone.ngspice import KIT, NgspiceError, run_batch, write_spiceinit  # noqa: E402
 from hagstone.sizing import SizingError  # noqa: E402
 
 OUT = ROOT / "build" / "sizing"
@@ -181,14 +180,11 @@ def run_deck(name, text):
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    try:
+        run_batch(folder, f"{name}.sp", f"{name}.log")
+    except NgspiceError as error:
+        raise SizingError(f"{name}: {error}") from None
     seconds = time.monotonic() - start
-    if result.returncode != 0:
-        raise SizingError(f"{name}: ngspice exited with {result.returncode}; see {folder / (name + '.log')}")
-    marker = failure(result.stdout, result.stderr)
-    if marker:
-        raise SizingError(f"{name}: ngspice reported '{marker}'; see {folder / (name + '.log')}")
     print(f"sizing: {name} done in {seconds:.1f} s", flush=True)
     return folder
 

@@ -19,24 +19,74 @@ Bootstrapped NMOS switches sample the inputs onto the top plates of two binary a
 
 ## Results
 
-Every figure below comes from a transistor-level simulation through `signoff`, at the corner named. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). The source column says where the unit array was its extracted layout. The sampling switch, drivers, comparator, latch and decoupling are schematics with junction areas and wire-load estimates in every row. The paragraph below the table names the run that made the figures, and `build/signoff/NAME/spec/table.md` holds each run's table.
+Every figure below comes from a simulation through `signoff`, at the corner named. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, res, cap and hbt wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). The unit array is its extracted layout wherever it is placed. The sampling switch, drivers, comparator, latch and decoupling are schematics with junction areas and wire-load estimates. The model's figures come from the Python model with parameters from block runs at the same corner in the same bench. `doc/datasheet.md` holds the same figures with least, typical and greatest values and plots, generated from these runs.
 
-| figure | tt | ss_cold | ff_hot | limit | source |
-|---|---|---|---|---|---|
-| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.57 | 0.43 | at most 2 LSB | transistors, extracted array |
-| convert.power_uw, VDD only | 5.06 | 3.99 | 7.25 | at most 30 uW at tt | transistors, extracted array |
-| convert.full_scale_vpp | 1.967 | 1.967 | 1.963 | 2 Vpp specified | transistors, extracted array |
-| comparator_noise.vn_rms_mv, estimate from .noise | 0.153 | 0.113 | 0.198 | at most 0.5 mV rms | schematic |
-| comparator_offset.vos_mv, sigma of 30 seeds | 2.99 | 2.92 | 3.15 | at most 6 mV | schematic |
-| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move | | 4.33 | | at most 35 ns at ss_cold | extracted array, in both configurations |
-| hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array |
-| cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 |
+| figure | tt | ss_cold | ff_hot | limit | source | run |
+|---|---|---|---|---|---|---|
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.57 | 0.43 | at most 2 LSB | transistors, extracted array | convert |
+| convert.power_uw, VDD only | 5.06 | 3.99 | 7.25 | at most 30 uW at tt | transistors, extracted array | convert |
+| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 1 | 0 | at most 1 LSB | model and transistors | convert |
+| convert.full_scale_vpp | 1.967 | 1.967 | 1.963 | 2 Vpp specified | transistors, extracted array | convert |
+| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.387 | 0.383 | 0.452 | at most 0.5 LSB | model | model |
+| model.sndr_db, -1 dBFS near 490 kHz, worst of 100 seeds | 57.83 | 57.91 | 57.59 | at least 56 dB (59 dB stretch) | model | model |
+| model.sfdr_db, the same tone | 62.19 | 62.11 | 62.09 | 72 dB stretch | model | model |
+| comparator_noise.vn_rms_mv, estimate from .noise | 0.153 | 0.113 | 0.198 | at most 0.5 mV rms | schematic | others |
+| comparator_offset.vos_mv, sigma of 30 seeds | 2.99 | 2.92 | 3.15 | at most 6 mV | schematic | others |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move | | 4.33 | | at most 35 ns at ss_cold | extracted array | others |
+| hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array | others |
+| controller_bench.failures | 0 | | | 0 | logic simulation | others |
+| controller_reset.unknown_outputs | 0 | | | 0 | Icarus | others |
+| controller_flow.route_violations | 0 | | | 0 | stock OpenROAD flow | others |
+| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.485, 0.204 | | | at least 0 | stock OpenROAD flow | others |
+| cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-Every figure in this table comes from the last clean-clone run of `.ci/run` on 2026-12-24, whose figures equal those of the run before it (`make check`, with `signoff run` on `signoff/hagstone_sar.toml` and `signoff/cdac_array.toml`). `signoff/cdac_array.toml` ended in SIGNOFF PASS. `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN, since the rows of the model and the controller stand in `signoff/pending`. Both planted faults were caught. LVS caught the shared bottom-plate track in the layout, and the offset row caught the comparator's input pair entered a decade too narrow.
+The runs are `signoff sim signoff/hagstone_sar.toml convert -j 3` (convert), `make model` (model) and `signoff sim signoff/hagstone_sar.toml comparator_noise comparator_offset dac_settle hold_droop controller_bench controller_reset controller_flow -j 6` (others), all of 2026-12-24 on the work tree, each with the circuits of the last commit. The convert bench ran beside `make model` on the same machine.
 
-The rows of the model (DNL, SNDR, SFDR and the model's agreement with the transistors) and of the controller's own bench, reset test and flow are not built yet. They stand in `signoff/pending` with every other open item, and `make check` prints that list at its end.
+Every binding row is met at every corner. The model's stretch rows are missed: SNDR is 57.6 dB at the worst of 100 seeds against 59 dB, and SFDR 62.1 dB against 72 dB, with the largest spur at fs/2, where the offset between the two swap states lands. These and every other open item stand in `signoff/pending`, and `make check` prints that list at its end.
 
 The measured full scale falls about 1.7% short of 2 Vpp, because the top-plate parasitic (the array's wiring to VSS, the comparator's input and the switches' junctions) attenuates the DAC and not the sampled input. Inputs of +-1.0 V read 1023 and 0. This shortfall is listed in `signoff/pending`.
+
+## Error and noise model
+
+`make model` runs the command bench `benches/model.py` at each corner. The bench first simulates the blocks at that corner through the header and netlist that signoff hands it, and the model then converts with those figures.
+
+| parameter | block run |
+|---|---|
+| piece capacitances and top plate to VSS | an AC run of the extracted array, one source a piece (`hagstone/blocks.py`) |
+| unit count of each piece | read from the netlist through its hierarchy |
+| unit sigma | 500 kit units with the header's cap section replaced by its mismatch twin, 0.68% at every corner |
+| held level and DAC attenuation | `hagstone/transfer.py`: the whole core samples -0.9, -0.3, +0.3 and +0.9 V and moves to each level's code pattern, at reltol 1e-4 |
+| sampled error against level and slope | `hagstone/sampling.py`: a 480 kHz tone through one switch onto a whole array side and the comparator, 25 samples |
+| comparator noise and offset | `benches/comparator_noise.sp` (a .noise estimate) and `benches/comparator_offset.sp` |
+| settling residue | `benches/dac_settle.sp`, taken as one pole that meets its settling time |
+| hold drift against plate level | `benches/hold_droop.sp` with the plate at 0.03 and 0.25 V |
+
+The model (`hagstone/model.py`) draws each piece as the sum of its own units at the measured sigma, adds kT/C and comparator noise to every decision, and runs the controller's switching with both swap states and their start levels. DNL comes from code density on a ramp of 262144 points with rotation active (about 245 hits a code), and SNDR and SFDR from a coherent 4096-point record of 2003 cycles at -1 dBFS. Each figure is the worst of 100 fixed seeds. The bench refuses a zero or implausible unit sigma and stops when any block run fails. It took 493, 452 and 478 s of CPU at tt, ss_cold and ff_hot in `make model` of 2026-12-24.
+
+The convert bench runs the pieces, the comparator and the transfer run beside its own transient and converts the same eight levels in the same swap states with the model, without mismatch or noise. Where a code differs by one, the model's code position (found by bisection between its code edges) lies within 0.03 LSB of the transistors' code. The settling residue and hold drift are left out of that run, since they stay below 1e-6 LSB and about 0.05 LSB.
+
+With no mismatch at all, the extracted wiring leaves -0.24 LSB of DNL at the weight-128 and weight-64 code edges, because the small pieces carry about 1% more wiring capacitance a unit than the 64-unit halves. The swap does not cancel it, so the DNL row has 0.05 LSB to spare at ff_hot.
+
+`make sndr-long` reruns the model with the parameters of the last `make model` at each corner, for 1000 seeds, three amplitudes and three tones of 16384 points, and writes `build/records/sndr_long.json`. `make datasheet RUN_NAME="..."` then writes `doc/datasheet.md` and its plots from the runs and that record.
+
+## Controller checks
+
+| check | what it does | figure |
+|---|---|---|
+| `benches/controller_bench.py` | a SystemVerilog bench in Icarus around a converter model with a different error of 3% to 20% on each of the 64 pieces, holding 400 codes in both swap states to the Python model's, and resets in every cycle of both states | `controller_bench.failures` |
+| `benches/controller_reset.py` | an Icarus test that drives COMP with unknowns and counts every output bit left unknown during and after reset | `controller_reset.unknown_outputs` |
+| `benches/controller_flow.py` | the kit's stock OpenROAD flow with `flow/controller/`, timed one corner at a time on the routed block with a 5% derate | `controller_flow.route_violations`, `slack_slow_ns`, `slack_fast_ns` |
+
+The routed controller has 304 cells and took about 95 s. Its setup slack at the slow corner is set by the array outputs, which must switch within 5 ns of the rising edge, and its hold slack at the fast corner by one register path. The stock flow rewrites the SDC between stages without the derate, so two hooks read the project's SDC again.
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/pair_width_decimal.patch` | comparator input pair entered a decade too narrow | `comparator_offset` |
+| `tests/faults/driver_width_decimal.patch` | driver pull-up entered a decade too narrow, which still settles within the 35 ns of the settle row at ss_cold (30.4 ns) | `dnl`, through the model's settling residue |
+| `tests/faults/start_levels_fixed.patch` | start levels left in place when the swap toggles | `controller_bench` |
+| `tests/faults/shared_track.patch` | two pieces' bottom plates on one Metal4 track in the layout | LVS of `signoff/cdac_array.toml` |
 
 ## Conversion
 
@@ -144,6 +194,10 @@ The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wc
 | `rtl/sar_controller.sv` | the SAR controller |
 | `rtl/sar_cosim.sv` | its wrapper for ngspice's d_cosim, with words of at most 32 bits |
 | `benches/` | the signoff benches, `controller.inc`, which puts the controller into a deck, and the configurations of the runs outside CI (`mc.toml`, `crossings.toml`, `switch_char.toml`) |
+| `flow/controller/` | the stock OpenROAD flow's configuration, SDC and hooks for the controller |
+| `hagstone/model.py` | the error and noise model |
+| `hagstone/blocks.py`, `corner.py` | the model's block runs at one corner and the parameters taken from them |
+| `hagstone/transfer.py`, `sampling.py` | the transfer run of the whole core and the sampled-error run of one switch |
 | `hagstone/measure.py` | endpoint fit, code-density DNL and coherent FFT |
 | `hagstone/ngspice.py` | the start-up file and failure markers of the project's own ngspice runs |
 | `hagstone/records.py` | reads the convert bench's record of codes, swap states and errors |
@@ -154,14 +208,16 @@ The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wc
 | `scripts/check_rules.py` | runs the own rule checks on a GDS file |
 | `scripts/convert_runs.py` | runs `make corners` and `make mc` and prints their tables |
 | `scripts/sizing.py` | sweeps the device tables and picks the generated sizes |
+| `scripts/sndr_long.py`, `datasheet.py` | the long model records and the generator of `doc/datasheet.md` |
 | `signoff/` | the two signoff configurations, the locked limits and the pending list |
 | `tests/faults/` | the planted faults that signoff applies |
+| `doc/datasheet.md` | the datasheet, generated by `scripts/datasheet.py` with its plots |
 | `doc/design_review.rst` | the review findings and what covers each |
 | `doc/failures.md` | design failures with their cause and fix |
 
 ## Setting up and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Verilator 5, Icarus Verilog, KLayout with its Python module, Python 3 and the project's sign-off tool `signoff`, which runs KLayout, Magic and Netgen for the drawn array. Two commands do all the set-up and the test:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and Yosys, ngspice 45 with its XSPICE code models, Verilator 5, Icarus Verilog, KLayout with its Python module, Python 3 and the project's sign-off tool `signoff`, which runs KLayout, Magic and Netgen for the drawn array. Two commands do all the set-up and the test:
 
 ```
 bash scripts/setup.sh
@@ -184,17 +240,18 @@ The first installs missing Debian packages, checks that the tools are on your PA
 | `make corners` | converts the eight levels at every corner and prints one table |
 | `make mc` | converts them under fixed-seed mismatch, 20 seeds in all |
 | `make crossings` | runs each block's shortest bench at the four corner crossings |
-
-`make model` and `make sndr-long` are not built yet. Each stops with an error that says so.
+| `make model` | runs the error and noise model at every corner |
+| `make sndr-long` | records long model runs from the last `make model` |
+| `make datasheet RUN_NAME="..."` | writes `doc/datasheet.md` from the last whole signoff run, or from the folders in `SIGNOFF_RUNS` |
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread. In the last clean-clone run of `.ci/run` on 2026-12-24, on an 8-core machine where signoff ran the three corners side by side, it took this much CPU at each corner against the plan's budget of 5 minutes. The run before it, with the same circuits and benches, took 300, 269 and 314 s.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its eight block runs one after another. In the runs of 2026-12-24 named above, on an 8-core machine shared by both benches and the three corners, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
 
-| corner | convert CPU time |
-|---|---|
-| tt | 262 s |
-| ss_cold | 240 s |
-| ff_hot | 284 s |
+| corner | convert, ngspice | convert, model's block runs | model bench |
+|---|---|---|---|
+| tt | 345 s | 209 s | 493 s |
+| ss_cold | 315 s | 187 s | 452 s |
+| ff_hot | 385 s | 214 s | 478 s |
 
-That whole run of `.ci/run` took 7 min 23 s of wall time. The budget is met with little margin and was missed at ff_hot in the run before, so the item stays listed in `signoff/pending`. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
+The convert bench misses its budget, which is listed in `signoff/pending`. The earlier clean-clone run of `.ci/run`, before the model and the controller's checks, took 262, 240 and 284 s of ngspice CPU and 7 min 23 s of wall time. The planted driver fault reruns the model bench at every corner, and the flow takes about 95 s, so CI now takes longer. Its wall time with these checks was not measured when this table was written. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
