@@ -40,7 +40,7 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 | controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.485, 0.204 | | | at least 0 | stock OpenROAD flow | others |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The runs are `signoff sim signoff/hagstone_sar.toml convert -j 3` (convert), `make model` (model) and `signoff sim signoff/hagstone_sar.toml comparator_noise comparator_offset dac_settle hold_droop controller_bench controller_reset controller_flow -j 6` (others), all of 2026-12-24 on the work tree, each with the circuits of the last commit. The convert bench ran beside `make model` on the same machine.
+The runs are `signoff sim signoff/hagstone_sar.toml convert -j 3` (convert), `make model` (model) and `signoff sim signoff/hagstone_sar.toml comparator_noise comparator_offset dac_settle hold_droop controller_bench controller_reset controller_flow -j 6` (others), all of 2026-12-24 on the work tree, each with the circuits of the last commit. The convert bench ran beside `make model` on the same machine. The clean-clone run of `.ci/run` of 2026-12-24 gave every figure of this table again, and both configurations ended in SIGNOFF PASS with all four planted faults caught.
 
 Every binding row is met at every corner. The model's stretch rows are missed: SNDR is 57.6 dB at the worst of 100 seeds against 59 dB, and SFDR 62.1 dB against 72 dB, with the largest spur at fs/2, where the offset between the two swap states lands. These and every other open item stand in `signoff/pending`, and `make check` prints that list at its end.
 
@@ -246,12 +246,12 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its eight block runs one after another. In the runs of 2026-12-24 named above, on an 8-core machine shared by both benches and the three corners, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its eight block runs one after another. In the clean-clone run of `.ci/run` of 2026-12-24, on an 8-core machine where signoff ran both benches at the three corners side by side, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
 
 | corner | convert, ngspice | convert, model's block runs | model bench |
 |---|---|---|---|
-| tt | 345 s | 209 s | 493 s |
-| ss_cold | 315 s | 187 s | 452 s |
-| ff_hot | 385 s | 214 s | 478 s |
+| tt | 365 s | 229 s | 492 s |
+| ss_cold | 330 s | 212 s | 444 s |
+| ff_hot | 381 s | 240 s | 463 s |
 
-The convert bench misses its budget, which is listed in `signoff/pending`. The earlier clean-clone run of `.ci/run`, before the model and the controller's checks, took 262, 240 and 284 s of ngspice CPU and 7 min 23 s of wall time. The planted driver fault reruns the model bench at every corner, and the flow takes about 95 s, so CI now takes longer. Its wall time with these checks was not measured when this table was written. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
+The convert bench misses its budget, which is listed in `signoff/pending`. That run of `.ci/run` took 28 min 6 s of wall time against the aim of 30 minutes, of which the planted faults took 851 s, most of it the driver fault's rerun of the model bench at every corner. Its figures equal those of the results table, and both configurations ended in SIGNOFF PASS. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.

@@ -162,3 +162,18 @@ Fix: the deck tracks the first level for two periods after the ramp and holds fo
 
 Cause: the stock flow rewrites the SDC with write_sdc between stages, and that leaves out set_timing_derate, so its repairs after the floorplan ran without the 5% derate.
 Fix: two hooks read the project's SDC again after clock tree synthesis and before global routing, and the bench sets the derate itself when it times the routed block.
+
+## Sampled-error run scattered with the charge tolerance
+
+Cause: with gear and the default chgtol of 10 fC, about 5 uV on 1.9 pF, the held plate scattered by about 10 uV from sample to sample and sat 36 uV off a tight run.
+Fix: the sampled-error run uses the trapezoidal method at reltol 3e-4 with chgtol 1e-16, within 4.8 uV of gear at reltol 1e-6 in a tenth of its CPU. It also repeats no time stamp, since it writes its record with 15 digits.
+
+## Sampled-error run's first sample
+
+Cause: the first conversion after the ramp sampled 0.11 mV off the same phase later, because the switch's internal state is not periodic until one hold has passed.
+Fix: one warm-up conversion that is not recorded.
+
+## Model's gain was 0.2% high
+
+Cause: the transfer run opened the switches 1 ns after the clock edge, during the comparator's reset kick, while the controller's bridges open them 2.6 ns after it. The high plate's pedestal came out 2 mV short, and the model's codes at +-0.9 V were one LSB off the transistors'.
+Fix: the transfer run starts SAMPLE and the drivers 2.6 ns after each rising edge, the delay measured in the convert bench. Where a code still differs by one, the model's code position now lies within 0.03 LSB of the transistors' code.
