@@ -144,7 +144,7 @@ def main():
                                    text=True)
 
         # Measure the model's blocks while the converter runs
-        # The block runs take a core of their own for about a minute beside the long run.
+        # The block runs take a core of their own for three to four minutes beside the long run.
         try:
             parameters, model_log = corner.measure(folder / "model", header, netlist, vdd, vref, vcm, full=False)
         except BlockRunError as error:
