@@ -119,19 +119,25 @@ def write_stimulus(path, parameters, vin, codes, main_lines):
     path.write_text("\n".join(text) + "\n")
 
 
-def parse(output, main_lines, resets):
-    """Misses and tallies from the simulation's output; any line not understood fails."""
-    found = {key: [] for key in LINE_PATTERNS}
+def classify_lines(output, patterns):
+    """Matches of each pattern in the output, by key; a line that no pattern takes fails."""
+    found = {key: [] for key in patterns}
     for line in output.splitlines():
         if not line.strip():
             continue
-        for key, pattern in LINE_PATTERNS.items():
+        for key, pattern in patterns.items():
             match = pattern.fullmatch(line.strip())
             if match:
                 found[key].append(match)
                 break
         else:
             raise BenchError(f"unparsed line in the simulation's output: {line.strip()!r}")
+    return found
+
+
+def parse(output, main_lines, resets):
+    """Misses and tallies from the simulation's output; any line not understood fails."""
+    found = classify_lines(output, LINE_PATTERNS)
 
     # Require the summary once, at the end
     if len(found["end"]) != 1 or not output.strip().endswith("end of bench"):

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.controller_bench import BenchError, run_icarus  # noqa: E402
+from benches.controller_bench import BenchError, classify_lines, run_icarus  # noqa: E402
 
 NAME = "controller_reset"
 SOURCES = [ROOT / "benches" / "controller_reset.sv", ROOT / "rtl" / "sar_controller.sv"]
@@ -29,17 +29,7 @@ def say(message):
 
 def parse(output):
     """Unknown output bits from the test's output; any line not understood fails."""
-    found = {key: [] for key in LINE_PATTERNS}
-    for line in output.splitlines():
-        if not line.strip():
-            continue
-        for key, pattern in LINE_PATTERNS.items():
-            match = pattern.fullmatch(line.strip())
-            if match:
-                found[key].append(match)
-                break
-        else:
-            raise BenchError(f"unparsed line in the simulation's output: {line.strip()!r}")
+    found = classify_lines(output, LINE_PATTERNS)
 
     # Require the summary once, at the end
     if len(found["end"]) != 1 or not output.strip().endswith("end of test"):
