@@ -1,28 +1,37 @@
 Comparator input-referred noise
 * Estimate from .noise, since ngspice has no periodic noise analysis and its
 * devices are silent in transient. A transient at the corner measures the
-* integration time t_int, from the tail switching on until the integration
-* nodes' common mode reaches half the supply, when the latch takes over. The
-* .noise run biases a second copy at the start of evaluation and the
+* integration time t_int, from the internal clock switching on until the
+* integration nodes' common mode reaches half the supply, when the latch takes
+* over. The .noise run biases a second copy at the start of evaluation and the
 * input-referred density is integrated from 1 kHz to the equivalent noise
 * bandwidth of the integration, 1/(2 t_int).
 
 .option sparse
 .option method=gear reltol=1e-4
 
+* Hold the inputs at the converter's common mode
+* The plates hold the input common mode through the conversion, since every move is differential.
+.param common = {vcm}
+
 * Supplies
 VDD vdd 0 {vdd}
-VCM cm 0 {vcm}
+VCM cm 0 {common}
+
+* Clock with 1 ns edges through 50 ohm, and the enable through the controller's output
+VCLK clock_source 0 pulse({vdd} 0 31.25n 1n 1n 30.25n 62.5n)
+RCLK clock_source clock 50
+VENABLE enable_source 0 {vdd}
+RENABLE enable_source enable 2k
 
 * Timing copy, one comparison of a 1 mV input from the top plates
-VCLK clock 0 pulse({vdd} 0 31.25n 1n 1n 30.25n 62.5n)
-VTP topp_source 0 {vcm+0.5m}
-VTN topn_source 0 {vcm-0.5m}
+VTP topp_source 0 {common+0.5m}
+VTN topn_source 0 {common-0.5m}
 RTP topp_source topp 1k
 RTN topn_source topn 1k
 XCTP topp 0 cap_cmim w=35.5u l=35.5u
 XCTN topn 0 cap_cmim w=35.5u l=35.5u
-XTIME vdd 0 clock topp topn outp_time outn_time strongarm
+XTIME vdd 0 clock enable topp topn outp_time outn_time strongarm
 XTIMEL vdd 0 outn_time outp_time q_time qb_time sr_latch
 
 * Noise copy, evaluating with both outputs held at VDD for DC only
@@ -30,11 +39,12 @@ XTIMEL vdd 0 outn_time outp_time q_time qb_time sr_latch
 * input pair saturated, outputs precharged) and are open at the frequencies
 * that count. A plain DC operating point with CLK low is the latch's
 * metastable point, where the input pair sits in triode.
-VCLKN clockn 0 0
+VCLKN clockn_source 0 0
+RCLKN clockn_source clockn 50
 VDIFF cmn cm 0 ac 1
 RINP cm inp 50
 RINN cmn inn 50
-XNOISE vdd 0 clockn inp inn outp outn strongarm
+XNOISE vdd 0 clockn enable inp inn outp outn strongarm
 XNOISEL vdd 0 outn outp q qb sr_latch
 LHOLDP vdd outp 1k
 LHOLDN vdd outn 1k

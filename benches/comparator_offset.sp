@@ -1,27 +1,39 @@
 Comparator input offset
 * Find the differential input at which the decision flips, by a fixed-count
 * successive-approximation search. Each step is a short transient of two
-* comparisons, and the latch is read at the end of the second. A positive
-* offset means INP must be that much above INN for Q to go high.
+* comparisons. The first decides a large input of the opposite sign, as the
+* decision before it does in the converter, and the input moves to the search
+* level while the comparator is in reset. The latch is read at the end of the
+* second. A positive offset means INP must be that much above INN for Q to go high.
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5
+
+* Hold the inputs at the converter's common mode
+* The plates hold the input common mode through the conversion, since every move is differential.
+.param common = {vcm}
 
 * Supplies
 VDD vdd 0 {vdd}
 
-* Clock with 1 ns edges, evaluating while low
-VCLK clock 0 pulse({vdd} 0 31.25n 1n 1n 30.25n 62.5n)
+* Clock with 1 ns edges through 50 ohm, evaluating while low
+VCLK clock_source 0 pulse({vdd} 0 31.25n 1n 1n 30.25n 62.5n)
+RCLK clock_source clock 50
+
+* Enable through the controller's output
+VENABLE enable_source 0 {vdd}
+RENABLE enable_source enable 2k
 
 * Top plates, 1.9 pF each behind 1 kohm
-VTP topp_source 0 {vcm}
-VTN topn_source 0 {vcm}
+* The search sets both levels before each step.
+VTP topp_source 0 pwl(0 {common})
+VTN topn_source 0 pwl(0 {common})
 RTP topp_source topp 1k
 RTN topn_source topn 1k
 XCTP topp 0 cap_cmim w=35.5u l=35.5u
 XCTN topn 0 cap_cmim w=35.5u l=35.5u
 
 * Comparator and its latch
-XCOMP vdd 0 clock topp topn outp outn strongarm
+XCOMP vdd 0 clock enable topp topn outp outn strongarm
 XLATCH vdd 0 outn outp q qb sr_latch
 
 .control
@@ -32,22 +44,34 @@ set common_value=$&common_op
 setplot const
 let common=$common_value
 let range=0.05
-let steps=14
+let steps=10
+let opposite=0.25
 let low=-range
 let high=range
 let k=0
 
 * Search with a fixed count
+* Ten steps leave a bin of 0.1 mV over the 100 mV range.
 while k < steps
   let middle=(low+high)/2
   let plus=common+middle/2
   let minus=common-middle/2
-  alter vtp dc=$&plus
-  alter vtn dc=$&minus
+
+  * Decide the opposite sign first, then move to the search level in reset
+  let before=opposite
+  if middle >= 0
+    let before=-opposite
+  end
+  let before_plus=common+before/2
+  let before_minus=common-before/2
+  alter @vtp[pwl] = [ 0 $&before_plus 64n $&before_plus 65n $&plus ]
+  alter @vtn[pwl] = [ 0 $&before_minus 64n $&before_minus 65n $&minus ]
   set latch_value=-1
   set supply_value=-1
-  * Keep the step off 20p, which stalls at a clock breakpoint with this kit's MOS models
-  tran 100p 124n
+  * Cap the step at 0.5 ns at reltol 1e-5, which gave every offset of 12 seeds as 0.1 ns at
+  * reltol 1e-4 did, in two thirds of the time. A step near 20p stalls at a clock breakpoint.
+  tran 0.5n 124n
+  let q_end=-1
   meas tran q_end find v(q) at=123n
   let supply_tran=v(vdd)[0]
   set latch_value=$&q_end

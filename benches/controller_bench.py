@@ -12,7 +12,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hagstone.model import PIECE_UNITS, PIECES, Parameters, convert, start_levels  # noqa: E402
+from hagstone.model import (  # noqa: E402
+    BITS,
+    PIECE_UNITS,
+    PIECES,
+    Parameters,
+    code_decisions,
+    convert,
+    driver_words,
+    track_levels,
+)
 
 NAME = "controller_bench"
 SOURCES = [ROOT / "benches" / "controller_bench.sv", ROOT / "rtl" / "sar_controller.sv"]
@@ -36,6 +45,11 @@ NUDGE_V = 5e-6
 NUDGE_ROUNDS = 20
 MISSES_SHOWN = 20
 
+# Bit cycles 4 to 14, in which the drivers follow the decisions
+FIRST_BIT_CYCLE = 4
+BIT_CYCLES = 11
+MAX_LINES = 1024
+
 # Lines the SystemVerilog bench prints
 LINE_PATTERNS = {
     "miss": re.compile(r"controller_bench: miss at .+"),
@@ -44,6 +58,7 @@ LINE_PATTERNS = {
     "swap": re.compile(r"controller_bench: checked (\d+) conversions in swap state ([01])"),
     "resets": re.compile(r"controller_bench: checked (\d+) resets in the middle of a conversion"),
     "cycles": re.compile(r"controller_bench: checked (\d+) cycles"),
+    "words": re.compile(r"controller_bench: checked (\d+) driver word pairs in track and (\d+) in bit cycles"),
     "misses": re.compile(r"controller_bench: counted (\d+) misses"),
     "end": re.compile(r"controller_bench: end of bench"),
 }
@@ -104,18 +119,36 @@ def word(levels):
     return sum(int(level) << bit for bit, level in enumerate(levels))
 
 
+def cycle_words(code, state):
+    """DRVP and DRVN words of bit cycles 4 to 14 for the model's decisions of a code."""
+    decisions = code_decisions(int(code))
+    words = []
+    for cycle in range(FIRST_BIT_CYCLE, FIRST_BIT_CYCLE + BIT_CYCLES):
+        # Apply decision j from cycle j + 4, and none after decision 9, which moves the last piece
+        drvp, drvn = driver_words(decisions[:min(cycle - FIRST_BIT_CYCLE, BITS - 1)], state)
+        words.append((word(drvp), word(drvn)))
+    return words
+
+
 def write_stimulus(path, parameters, vin, codes, main_lines):
     """The file that the SystemVerilog bench reads, line for line."""
+    if vin.size > MAX_LINES:
+        raise BenchError(f"{vin.size} lines exceed the bench's {MAX_LINES}")
     text = [f"// Controller bench stimulus, written by benches/{Path(__file__).name}",
             "// vref, parasitic_p and parasitic_n",
             f"{parameters.vref:.17e} {parameters.parasitic_p:.17e} {parameters.parasitic_n:.17e}",
-            "// start words of swap states 0 and 1",
-            f"{word(start_levels(0)):08x} {word(start_levels(1)):08x}",
+            "// track words of swap states 0 and 1",
+            f"{word(track_levels(0)):08x} {word(track_levels(1)):08x}",
             "// piece capacitances of P and N, piece 0 first"]
     text += [f"{p:.17e} {n:.17e}" for p, n in zip(parameters.piece_p, parameters.piece_n)]
     text += ["// main lines, resets and lines", f"{main_lines} {RESETS} {vin.size}",
-             "// input, code in swap state 0, code in swap state 1"]
-    text += [f"{v:.17e} {c0} {c1}" for v, c0, c1 in zip(vin, codes[0], codes[1])]
+             "// input, codes in swap states 0 and 1, then in each state DRVP and DRVN of cycles 4 to 14"]
+    for v, c0, c1 in zip(vin, codes[0], codes[1]):
+        fields = [f"{v:.17e} {c0} {c1}"]
+        for state, code in ((0, c0), (1, c1)):
+            words = cycle_words(code, state)
+            fields += [" ".join(f"{drvp:08x}" for drvp, _ in words), " ".join(f"{drvn:08x}" for _, drvn in words)]
+        text.append(" ".join(fields))
     path.write_text("\n".join(text) + "\n")
 
 
@@ -142,7 +175,7 @@ def parse(output, main_lines, resets):
     # Require the summary once, at the end
     if len(found["end"]) != 1 or not output.strip().endswith("end of bench"):
         raise BenchError("the simulation did not reach the end of the bench")
-    for key in ("resets", "cycles", "misses"):
+    for key in ("resets", "cycles", "words", "misses"):
         if len(found[key]) != 1:
             raise BenchError(f"the summary has {len(found[key])} '{key}' lines, not one")
     checked = {int(m.group(2)): int(m.group(1)) for m in found["swap"]}
@@ -158,12 +191,19 @@ def parse(output, main_lines, resets):
         raise BenchError(f"the bench made {resets_done} resets, not {resets}")
     if min(checked.values()) < main_lines // 2 or sum(checked.values()) < main_lines + resets:
         raise BenchError(f"the bench checked only {checked[0]} and {checked[1]} conversions")
+    track_words, bit_words = (int(value) for value in found["words"][0].groups())
+    conversions = sum(checked.values())
+    if track_words < 5 * conversions or bit_words < BIT_CYCLES * conversions:
+        raise BenchError(f"the bench checked only {track_words} track and {bit_words} bit-cycle word pairs "
+                         f"in {conversions} conversions")
     return {
         "misses": misses,
         "miss_lines": [m.group(0) for m in found["miss"]],
         "checked": checked,
         "resets": resets_done,
         "cycles": int(found["cycles"][0].group(1)),
+        "track_words": track_words,
+        "bit_words": bit_words,
     }
 
 
@@ -242,6 +282,8 @@ def main():
         say(f"{result['misses'] - MISSES_SHOWN} more misses in {folder / (NAME + '.log')}")
     say(f"checked {result['checked'][0]} conversions in swap state 0 and {result['checked'][1]} in swap "
         f"state 1, {result['resets']} resets and {result['cycles']} cycles")
+    say(f"checked the drivers against the model's words in {result['track_words']} track cycles and "
+        f"{result['bit_words']} bit cycles")
     print(f"failures = {result['misses']}")
 
 

@@ -5,6 +5,7 @@
 module converter_model (
   input  logic        CLK,
   input  logic        SAMPLE,
+  input  logic        COMPARE,
   input  logic [31:0] DRVP,
   input  logic [31:0] DRVN,
   input  real         vin,
@@ -26,6 +27,7 @@ module converter_model (
 
   // Record input and drivers while tracking
   // This runs before the edge's own updates, so the last record is the one just before the switches open.
+  // The drivers then hold the track pattern, so the lift counts as a move after sampling.
   always @(posedge CLK) begin
     if (SAMPLE === 1'b1) begin
       held_vin   = vin;
@@ -53,17 +55,14 @@ module converter_model (
     return sum;
   endfunction
 
-  // Fire the comparator on the falling edge
+  // Fire the comparator on the falling edge while it is enabled
+  // Held in reset, the comparator leaves the latch with its last decision.
   always @(negedge CLK) begin
-    if (SAMPLE === 1'b1) begin
-      plate_p = vcm + vin / 2.0;
-      plate_n = vcm - vin / 2.0;
-      COMP <= plate_p - plate_n > 0.0;
-    end else if (SAMPLE === 1'b0 && held_valid && !$isunknown({DRVP, DRVN, held_p, held_n})) begin
+    if (COMPARE === 1'b1 && SAMPLE === 1'b0 && held_valid && !$isunknown({DRVP, DRVN, held_p, held_n})) begin
       plate_p = vcm + held_vin / 2.0 + vref * moved_charge(DRVP, held_p, 0) / total(0);
       plate_n = vcm - held_vin / 2.0 + vref * moved_charge(DRVN, held_n, 1) / total(1);
       COMP <= plate_p - plate_n > 0.0;
-    end else begin
+    end else if (COMPARE !== 1'b0) begin
       COMP <= 1'bx;
     end
   end
@@ -73,21 +72,25 @@ endmodule
 module controller_bench;
 
   localparam real HALF_PERIOD = 31.25;
-  localparam int MAX_LINES = 4096;
+  localparam int MAX_LINES = 1024;
+  localparam int BIT_CYCLES = 11;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
   logic        COMP;
-  logic        SAMPLE, VALID, SWAP;
+  logic        SAMPLE, COMPARE, VALID, SWAP;
   logic [31:0] DRVP, DRVN;
   logic [9:0]  CODE;
   real         vin = 0.0;
 
   sar_controller controller (.*);
-  converter_model converter (.CLK, .SAMPLE, .DRVP, .DRVN, .vin, .COMP);
+  converter_model converter (.CLK, .SAMPLE, .COMPARE, .DRVP, .DRVN, .vin, .COMP);
 
   // Stimulus from the command bench
-  logic [31:0] start_word [0:1];
+  // The words of cycles 4 to 14 of each line follow the model's decisions for its code.
+  logic [31:0] track_word [0:1];
+  logic [31:0] line_drvp [0:1][0:MAX_LINES - 1][0:BIT_CYCLES - 1];
+  logic [31:0] line_drvn [0:1][0:MAX_LINES - 1][0:BIT_CYCLES - 1];
   real         line_vin [0:MAX_LINES - 1];
   int          line_code [0:1][0:MAX_LINES - 1];
   int          lines, main_lines, resets;
@@ -99,6 +102,8 @@ module controller_bench;
   logic        known = 1'b0;
   int          misses = 0;
   int          cycles_checked = 0;
+  int          track_words_checked = 0;
+  int          bit_words_checked = 0;
   int          checked [0:1];
   int          resets_done = 0;
 
@@ -117,6 +122,8 @@ module controller_bench;
     $display("controller_bench: checked %0d conversions in swap state 1", checked[1]);
     $display("controller_bench: checked %0d resets in the middle of a conversion", resets_done);
     $display("controller_bench: checked %0d cycles", cycles_checked);
+    $display("controller_bench: checked %0d driver word pairs in track and %0d in bit cycles",
+             track_words_checked, bit_words_checked);
     $display("controller_bench: counted %0d misses", misses);
     $display("controller_bench: end of bench");
     $finish(0);
@@ -133,6 +140,7 @@ module controller_bench;
   task automatic load(input string path);
     int file, count, code_0, code_1;
     real value_p, value_n;
+    logic [31:0] value;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("controller_bench: cannot open %s", path);
@@ -143,7 +151,7 @@ module controller_bench;
     skip_line(file);
     count = $fscanf(file, "%f %f %f\n", converter.vref, converter.parasitic_p, converter.parasitic_n);
     skip_line(file);
-    count += $fscanf(file, "%h %h\n", start_word[0], start_word[1]);
+    count += $fscanf(file, "%h %h\n", track_word[0], track_word[1]);
     skip_line(file);
     for (int k = 0; k < 32; k++) begin
       count += $fscanf(file, "%f %f\n", value_p, value_n);
@@ -159,13 +167,26 @@ module controller_bench;
 
     skip_line(file);
     for (int i = 0; i < lines; i++) begin
-      if ($fscanf(file, "%f %d %d\n", value_p, code_0, code_1) != 3) begin
-        $display("controller_bench: cannot read input line %0d of %s", i, path);
-        $finish(0);
-      end
+      count = $fscanf(file, "%f %d %d", value_p, code_0, code_1);
       line_vin[i] = value_p;
       line_code[0][i] = code_0;
       line_code[1][i] = code_1;
+
+      // Read DRVP then DRVN of cycles 4 to 14, state 0 first
+      for (int state = 0; state < 2; state++) begin
+        for (int k = 0; k < BIT_CYCLES; k++) begin
+          count += $fscanf(file, "%h", value);
+          line_drvp[state][i][k] = value;
+        end
+        for (int k = 0; k < BIT_CYCLES; k++) begin
+          count += $fscanf(file, "%h", value);
+          line_drvn[state][i][k] = value;
+        end
+      end
+      if (count != 3 + 4 * BIT_CYCLES) begin
+        $display("controller_bench: cannot read input line %0d of %s", i, path);
+        $finish(0);
+      end
     end
     $fclose(file);
     $display("controller_bench: loaded 32 pieces a side and %0d inputs from %s", lines, path);
@@ -190,17 +211,35 @@ module controller_bench;
       cycles_checked++;
       if (SAMPLE !== (expected_cycle <= 4'd3))
         miss($sformatf("SAMPLE %b", SAMPLE));
+      if (COMPARE !== (expected_cycle >= 4'd4 && expected_cycle <= 4'd13))
+        miss($sformatf("COMPARE %b", COMPARE));
       if (VALID !== (expected_cycle == 4'd14))
         miss($sformatf("VALID %b", VALID));
       if (SWAP !== expected_swap)
         miss($sformatf("SWAP %b", SWAP));
 
-      // Check the start pattern from the rotate cycle to the first bit cycle
-      if (expected_cycle == 4'd15 || expected_cycle <= 4'd4) begin
-        if (DRVP !== start_word[expected_swap])
-          miss($sformatf("DRVP %h, expected start word %h", DRVP, start_word[expected_swap]));
-        if (DRVN !== start_word[expected_swap])
-          miss($sformatf("DRVN %h, expected start word %h", DRVN, start_word[expected_swap]));
+      // Check the track pattern from the rotate cycle to the last track cycle
+      if (expected_cycle == 4'd15 || expected_cycle <= 4'd3) begin
+        if (DRVP !== track_word[expected_swap])
+          miss($sformatf("DRVP %h, expected track word %h", DRVP, track_word[expected_swap]));
+        if (DRVN !== track_word[expected_swap])
+          miss($sformatf("DRVN %h, expected track word %h", DRVN, track_word[expected_swap]));
+        track_words_checked++;
+      end
+
+      // Check the model's words of this line's code in every bit cycle
+      if (expected_cycle >= 4'd4 && expected_cycle <= 4'd14) begin
+        if (line >= lines) begin
+          miss("the stimulus ran out");
+          finish_bench();
+        end
+        if (DRVP !== line_drvp[expected_swap][line][expected_cycle - 4'd4])
+          miss($sformatf("DRVP %h, expected %h for input %.6f V (line %0d)",
+                         DRVP, line_drvp[expected_swap][line][expected_cycle - 4'd4], line_vin[line], line));
+        if (DRVN !== line_drvn[expected_swap][line][expected_cycle - 4'd4])
+          miss($sformatf("DRVN %h, expected %h for input %.6f V (line %0d)",
+                         DRVN, line_drvn[expected_swap][line][expected_cycle - 4'd4], line_vin[line], line));
+        bit_words_checked++;
       end
 
       // Hold each code to the model's and load the next input

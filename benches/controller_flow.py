@@ -21,6 +21,7 @@ TOOLS = ["make", "yosys", "openroad", "klayout"]
 CORNERS = ["slow", "fast"]
 FLOW_VARIABLES = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
 ROUTE_METRIC = "detailedroute__route__drc_errors"
+RULES = ("slew", "capacitance", "fanout")
 CELL_METRIC = "finish__design__instance__count__stdcell"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -83,6 +84,60 @@ def route_violations(metrics_path, report_path):
     return metric
 
 
+def count_line(text, pattern, what):
+    """The count of a line that must appear exactly once."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"expected one {what} line, found {len(found)}")
+    return int(found[0])
+
+
+def check_setup(text):
+    """Refuse a timing setup that leaves endpoints or drivers out; give the annotation counts."""
+    unconstrained = re.findall(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.", text, re.MULTILINE)
+    if unconstrained:
+        raise FlowError(f"the timer found {unconstrained[0]} unconstrained endpoints")
+    warnings = [line.strip() for line in text.splitlines() if line.startswith("Warning:") or "[WARNING STA" in line]
+    if warnings:
+        raise FlowError(f"the timer warned: {warnings[0]}")
+    unannotated = count_line(text, r"^Found (\d+) unannotated drivers\.\s*$", "unannotated drivers")
+    partial = count_line(text, r"^Found (\d+) partially unannotated drivers\.\s*$", "partially unannotated drivers")
+    if unannotated or partial:
+        raise FlowError(f"the parasitics leave {unannotated} drivers unannotated and {partial} partly")
+    return unannotated, partial
+
+
+def rule_violations(text):
+    """Slew, capacitance and fanout violations of one corner."""
+    return {rule: count_line(text, rf"^max {rule} violation count (\d+)\s*$", f"max {rule} violation count")
+            for rule in RULES}
+
+
+def antenna_violations(text):
+    """Nets and pins that break the antenna rule on the routed block."""
+    nets = count_line(text, r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", "antenna net violations")
+    pins = count_line(text, r"^\[INFO ANT-0001\] Found (\d+) pin violations\.\s*$", "antenna pin violations")
+    return nets, pins
+
+
+def unregistered_outputs(text):
+    """Output ports whose driver, through buffers only, is not a register."""
+    ports = {}
+    for line in text.splitlines():
+        if not line.startswith("output "):
+            continue
+        match = re.fullmatch(r"output (\S+) (registered|unregistered|undriven)( .*)?", line.strip())
+        if not match:
+            raise FlowError(f"unreadable output driver line: {line.strip()!r}")
+        if match.group(1) in ports:
+            raise FlowError(f"output {match.group(1)} is checked twice")
+        ports[match.group(1)] = match.group(2)
+    checked = count_line(text, r"^checked the drivers of (\d+) output ports\s*$", "output driver summary")
+    if checked == 0 or checked != len(ports):
+        raise FlowError(f"the driver check names {len(ports)} outputs but counted {checked}")
+    return sorted(port for port, verdict in ports.items() if verdict != "registered")
+
+
 def worst_slacks(text):
     """Setup and hold slack in ns from report_worst_slack -max and -min."""
     slacks = {}
@@ -132,6 +187,15 @@ def make_command(flow_home, *targets):
     ]
 
 
+def query_flow(flow_home, names):
+    """Values of the stock flow's variables for the controller's configuration."""
+    query = subprocess.run(make_command(flow_home, *[f"print-{name}" for name in names]),
+                           cwd=WORK, capture_output=True, text=True)
+    if query.returncode != 0:
+        raise FlowError(f"the flow's configuration cannot be read:\n{query.stdout}{query.stderr}")
+    return flow_variables(query.stdout, names)
+
+
 def run_flow(flow_home, log_path):
     """Run the flow to its end, echo each stage, and return its CPU time in s."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -161,8 +225,10 @@ def time_corner(corner, liberty, results, log_path):
         raise FlowError(f"timing at the {corner} corner failed; see {log_path}")
 
     # Refuse constraints that the timer could not apply, such as a port that matches nothing
-    if "[WARNING STA" in text:
-        raise FlowError(f"the timer warned at the {corner} corner; see {log_path}")
+    try:
+        check_setup(text)
+    except FlowError as error:
+        raise FlowError(f"{error} at the {corner} corner; see {log_path}") from None
     return text
 
 
@@ -180,11 +246,7 @@ def main():
     progress(f"working in {WORK}")
 
     # Ask the flow where it puts its results
-    query = subprocess.run(make_command(flow_home, *[f"print-{name}" for name in FLOW_VARIABLES]),
-                           cwd=WORK, capture_output=True, text=True)
-    if query.returncode != 0:
-        raise FlowError(f"the flow's configuration cannot be read:\n{query.stdout}{query.stderr}")
-    variables = flow_variables(query.stdout, FLOW_VARIABLES)
+    variables = query_flow(flow_home, FLOW_VARIABLES)
     results = Path(variables["RESULTS_DIR"])
     logs = Path(variables["LOG_DIR"])
     reports = Path(variables["REPORTS_DIR"])
@@ -208,6 +270,9 @@ def main():
     timing_folder = Path(os.environ.get("SIGNOFF_DIR") or WORK)
     timing_folder.mkdir(parents=True, exist_ok=True)
     worst = {}
+    rules = {rule: 0 for rule in RULES}
+    antennas = []
+    unregistered = []
     for corner in CORNERS:
         liberty = variables[f"{corner.upper()}_LIB_FILES"]
         if len(liberty.split()) != 1:
@@ -218,7 +283,29 @@ def main():
         progress(f"{corner} corner setup slack {setup:.4f} ns, hold slack {hold:.4f} ns, from {log_path}")
         worst[corner] = worst_slack(text)
 
+        # Count the rule violations of this corner, and the antenna check, which is the same at both
+        counts = rule_violations(text)
+        nets, pins = antenna_violations(text)
+        progress(f"{corner} corner {counts['slew']} slew, {counts['capacitance']} capacitance and "
+                 f"{counts['fanout']} fanout violations, {nets} antenna nets and {pins} antenna pins")
+        for rule in RULES:
+            rules[rule] += counts[rule]
+        antennas.append(nets)
+
+        # Trace each output to its register, which is the same at both corners
+        unregistered.append(unregistered_outputs(text))
+    if len(set(antennas)) != 1:
+        raise FlowError(f"the antenna check differs between the corners: {antennas}")
+    if unregistered[0] != unregistered[1]:
+        raise FlowError("the output driver check differs between the corners")
+    progress(f"{len(unregistered[0])} outputs not driven by a register through buffers alone"
+             + (f": {', '.join(unregistered[0][:8])}" if unregistered[0] else ""))
+
     print(f"route_violations = {violations}")
+    print(f"antenna_violations = {antennas[0]}")
+    print(f"unregistered_outputs = {len(unregistered[0])}")
+    for rule in RULES:
+        print(f"{rule}_violations = {rules[rule]}")
     print(f"slack_slow_ns = {worst['slow']:.4f}")
     print(f"slack_fast_ns = {worst['fast']:.4f}")
     progress(f"done in {time.monotonic() - start:.0f} s")

@@ -7,28 +7,35 @@ module controller_reset;
   localparam real HALF_PERIOD = 31.25;
   localparam int RESET_CYCLES = 4;
   localparam int RUN_CYCLES = 34;
-  localparam int OUTPUT_BITS = 77;
+  localparam int OUTPUT_BITS = 78;
   localparam logic [31:0] DECISIONS = 32'hB5C3_9A61;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
   logic        COMP = 1'bx;
-  logic        SAMPLE, VALID, SWAP;
+  logic        SAMPLE, COMPARE, VALID, SWAP;
   logic [31:0] DRVP, DRVN;
   logic [9:0]  CODE;
 
   sar_controller controller (.*);
 
   logic [OUTPUT_BITS - 1:0] outputs;
+  logic [OUTPUT_BITS - 1:0] hold_state;
   logic [OUTPUT_BITS - 1:0] seen_unknown = '0;
+  logic [OUTPUT_BITS - 1:0] seen_wrong = '0;
+  logic [31:0] hold_word;
   logic [3:0] reset_levels = 4'bz01x;
   int unknown_bits = 0;
+  int wrong_bits = 0;
   int checks_in_reset = 0;
   int checks_after_release = 0;
   int reset_edges = 0;
   int cycle = -1;
 
-  assign outputs = {SAMPLE, VALID, SWAP, CODE, DRVP, DRVN};
+  assign outputs = {SAMPLE, COMPARE, VALID, SWAP, CODE, DRVP, DRVN};
+
+  // Hold state of cycle 15 in swap state 0, with the drivers in the track pattern
+  assign hold_state = {1'b0, 1'b0, 1'b0, 1'b0, 10'd0, hold_word, hold_word};
 
   always #(HALF_PERIOD) CLK = ~CLK;
 
@@ -39,16 +46,22 @@ module controller_reset;
     if (index < 74) return $sformatf("CODE[%0d]", index - 64);
     if (index == 74) return "SWAP";
     if (index == 75) return "VALID";
+    if (index == 76) return "COMPARE";
     return "SAMPLE";
   endfunction
 
-  // Look at every output bit
-  task automatic check(input string phase);
+  // Look at every output bit, and in reset hold it to the hold state
+  task automatic check(input string phase, input logic in_reset);
     for (int i = 0; i < OUTPUT_BITS; i++) begin
       if ($isunknown(outputs[i]) && !seen_unknown[i]) begin
         seen_unknown[i] = 1'b1;
         unknown_bits++;
         $display("controller_reset: unknown %s at %0.2f ns, %s", output_name(i), $realtime, phase);
+      end
+      if (in_reset && !$isunknown(outputs[i]) && outputs[i] !== hold_state[i] && !seen_wrong[i]) begin
+        seen_wrong[i] = 1'b1;
+        wrong_bits++;
+        $display("controller_reset: wrong %s at %0.2f ns, %s", output_name(i), $realtime, phase);
       end
     end
   endtask
@@ -66,10 +79,10 @@ module controller_reset;
     #10;
     if (reset_edges > 0) begin
       if (RST_N === 1'b0) begin
-        check($sformatf("reset held, %0d edges in", reset_edges));
+        check($sformatf("reset held, %0d edges in", reset_edges), 1'b1);
         checks_in_reset++;
       end else begin
-        check($sformatf("cycle %0d after release", cycle));
+        check($sformatf("cycle %0d after release", cycle), 1'b0);
         checks_after_release++;
       end
     end
@@ -90,6 +103,10 @@ module controller_reset;
 
   // Hold reset from time zero, release it, and run two conversions
   initial begin
+    if (!$value$plusargs("hold_word=%h", hold_word)) begin
+      $display("controller_reset: no +hold_word=WORD given");
+      $finish(0);
+    end
     repeat (RESET_CYCLES) @(posedge CLK);
     @(negedge CLK);
     #1;
@@ -99,6 +116,7 @@ module controller_reset;
     $display("controller_reset: checked %0d output bits at %0d points in reset and %0d after release",
              OUTPUT_BITS, checks_in_reset, checks_after_release);
     $display("controller_reset: counted %0d unknown output bits", unknown_bits);
+    $display("controller_reset: counted %0d output bits off the hold state in reset", wrong_bits);
     $display("controller_reset: end of test");
     $finish(0);
   end

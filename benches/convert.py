@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from hagstone import corner, model  # noqa: E402
 from hagstone.blocks import BlockRunError  # noqa: E402
+from hagstone.controller import include_text  # noqa: E402
 from hagstone.measure import MeasurementError, endpoint_fit  # noqa: E402
 from hagstone.ngspice import failure, write_spiceinit  # noqa: E402
 
@@ -49,8 +50,7 @@ def input_pwl(levels, vcm, sign):
 
 
 def write_deck(folder, header, netlist, vdd, vref, vcm, levels):
-    controller = (ROOT / "benches" / "controller.inc").read_text()
-    controller = controller.replace("COSIM_LIBRARY", str(COSIM_LIBRARY))
+    controller = include_text(environment("SIGNOFF_CORNER"), COSIM_LIBRARY)
     stop_ns = FIRST_START_NS + len(levels) * CONVERSION_NS
     codes = " ".join(f"v(code{i})" for i in range(BITS))
     deck = f"""* hagstone-sar conversion bench
@@ -80,7 +80,7 @@ RCLOCK CLK_SOURCE CLK 50
 * Hold reset for one conversion after the ramp
 VRESET RST_N 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
 
-XCORE VDD VSS VREF VIP VIN CLK SAMPLE
+XCORE VDD VSS VREF VIP VIN CLK SAMPLE COMPARE
 + {' '.join(f'DRVP{i}' for i in range(32))}
 + {' '.join(f'DRVN{i}' for i in range(32))}
 + COMP COMPB sar_core
@@ -93,9 +93,9 @@ XCORE VDD VSS VREF VIP VIN CLK SAMPLE
 .tran 1n {stop_ns}n 0 2n
 .control
 set xtrtol=7
-save i(vsupply) v(valid) v(swap) {codes}
+save i(vsupply) i(vreference) v(valid) v(swap) {codes}
 run
-wrdata convert.dat i(vsupply) v(valid) v(swap) {codes}
+wrdata convert.dat i(vsupply) i(vreference) v(valid) v(swap) {codes}
 .endc
 .end
 """
@@ -172,7 +172,8 @@ def main():
     time_s, values = read_record(folder / "convert.dat")
     if time_s[-1] < (stop_ns - 1) * 1e-9:
         raise SystemExit("convert: the transient stopped early")
-    supply_current, valid, swap, code_bits = values[:, 0], values[:, 1], values[:, 2], values[:, 3:]
+    supply_current, reference_current = values[:, 0], values[:, 1]
+    valid, swap, code_bits = values[:, 2], values[:, 3], values[:, 4:]
     threshold = vdd / 2
     codes, swaps = [], []
     for index, level in enumerate(levels):
@@ -212,15 +213,17 @@ def main():
     print(f"convert: the model's code positions lie within {max(distances):.2f} LSB of the transistors' codes",
           flush=True)
 
-    # Average the supply power over the eight conversions
+    # Average the supply and reference power over the eight conversions
     start_s = FIRST_START_NS * 1e-9
     stop_s = (FIRST_START_NS + len(LEVELS_V) * CONVERSION_NS) * 1e-9
     window = (time_s >= start_s) & (time_s <= stop_s)
-    charge = np.trapezoid(-supply_current[window], time_s[window])
-    power_uw = vdd * charge / (time_s[window][-1] - time_s[window][0]) * 1e6
+    span_s = time_s[window][-1] - time_s[window][0]
+    power_uw = vdd * np.trapezoid(-supply_current[window], time_s[window]) / span_s * 1e6
+    vref_uw = vref * np.trapezoid(-reference_current[window], time_s[window]) / span_s * 1e6
 
     print(f"max_error_lsb = {fit.max_error_lsb:.4f}")
     print(f"power_uw = {power_uw:.3f}")
+    print(f"vref_uw = {vref_uw:.3f}")
     print(f"full_scale_vpp = {2**BITS / fit.slope_codes_per_volt:.4f}")
     print(f"code_plus_1v0 = {codes[len(LEVELS_V)]}")
     print(f"code_minus_1v0 = {codes[len(LEVELS_V) + 1]}")

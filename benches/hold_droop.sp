@@ -27,8 +27,8 @@ XSWP vdd 0 sample inp topp bootstrap_switch
 XSWN vdd 0 sample inn topn bootstrap_switch
 
 * Load the top plates with the comparator and its latch
-* CLK is held high, so the comparator sits in reset.
-XCOMPARATOR vdd 0 vdd topp topn outp outn strongarm
+* CLK is held high and ENABLE low, so the comparator sits in reset.
+XCOMPARATOR vdd 0 vdd 0 topp topn outp outn strongarm
 XLATCH vdd 0 outn outp q qb sr_latch
 
 * Hold the bottom plates in state 0's start pattern

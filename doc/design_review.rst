@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D4. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D7, and a review of the signed-off converter and of the work beyond the specification added S1 to S7 and B1. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - minor
      - None. The model has no term for it, and it is listed (``sampling_memory``).
      - The transfer run's frame checks and the convert bench's first conversion.
+   * - S2
+     - SAMPLE was NOR2 of two bits of a binary counter, and the driver words were decoded from it. On the 7 to 8 step SAMPLE could pulse for about 0.1 ns while the plates held the residue, and the MSB set could return to its start level for as long. Neither d_cosim nor STA shows such a pulse.
+     - serious
+     - Every output of ``rtl/sar_controller.sv`` (SAMPLE, COMPARE, DRVP, DRVN, CODE, VALID, SWAP) leaves from a flip-flop. The next value of each is computed from the next cycle's state and registered.
+     - The ``controller_bench`` row compares DRVP and DRVN with ``hagstone.model.driver_words()`` in every bit cycle and with the track pattern in every track cycle. The ``controller_registered`` row traces every output port of the routed netlist through buffers back to a flip-flop (a synthesis of the earlier RTL gave 66 of 77 outputs unregistered).
+   * - S3
+     - The comparator fired in every cycle and reset on the edge that opens the switches. The sampling edge came 2.57 ns after CLK only through the bridges' default 1 ns delays, and a real controller opens the switch 0.5 to 1 ns after the edge, inside the reset kick (D5).
+     - moderate
+     - The StrongARM has an ENABLE port gated in its clock buffer, and the controller's COMPARE holds it in reset outside cycles 4 to 13. The bridges carry the routed controller's clock-to-output delays at each corner from ``benches/controller_delays.toml``.
+     - The convert bench at every corner with those delays (``convert_corners`` and ``model_agreement``), and ``tests/test_cosim.py``, which checks each bridged edge against the flow's arrival.
+   * - S5
+     - No deck measured the reference's current, so no figure of merit or reference requirement could be given.
+     - moderate
+     - The convert bench prints the reference's power over the eight conversions.
+     - ``convert.vref_uw`` at every corner, recorded in the README before and after the gated comparator and the lift.
+   * - S6
+     - The flow bench matched neither "There are N unconstrained endpoints." nor "Found N unannotated drivers.", so a deleted output delay still passed, and antenna, slew and capacitance violations were not counted.
+     - moderate
+     - The bench fails on any OpenSTA warning and on unannotated drivers, and prints antenna, slew, capacitance and fanout violations. Its first run on the registered controller found 14 unannotated drivers and a fanout violation of the clock root, both mended in the clock tree settings.
+     - ``tests/test_controller_flow.py`` feeds each line and each missing section to the log readers. The rows ``controller_antenna``, ``controller_slew``, ``controller_capacitance`` and ``controller_fanout`` hold the figures at zero.
+   * - S7
+     - ``make typ`` in a fresh clone after ``bash scripts/setup.sh`` stopped at a missing ``build/layout/cdac_array.gds``, because typ, model, corners and mc depended only on the cosim build.
+     - moderate
+     - Each simulating target depends on the drawn array and the cosim build. ``scripts/setup.sh`` and the Makefile fall back to ``/opt/pdk`` and ``/opt/orfs/flow``, and the cosim build and its test write their own ngspice start-up file instead of reading ``$HOME/.spiceinit``.
+     - ``make typ`` in a fresh clone after ``bash scripts/setup.sh``, recorded in the README, and ``.ci/run`` with an empty HOME.

@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -101,6 +102,28 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
     temperature = header_temperature(header)
     log = {}
 
+    # Start the runs that need no other block's figure
+    # They run beside the array, comparator and transfer runs, one ngspice process each, so the
+    # bench's wall time is about that of the transfer run.
+    pool = ThreadPoolExecutor(max_workers=4) if full else None
+    if full:
+        side_runs = {
+            "settle": pool.submit(blocks.settling, folder, header, netlist, cells),
+            "hold": pool.submit(blocks.hold_drift, folder, header, netlist, cells),
+            "sampling": pool.submit(run_sampling, folder / "sampling", header, netlist, vdd, vref, vcm),
+            "unit": pool.submit(blocks.unit_sigma, folder, header),
+        }
+    try:
+        return corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log, side_runs if full else None)
+    finally:
+        if pool is not None:
+            pool.shutdown(wait=True, cancel_futures=True)
+
+
+def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log, side_runs):
+    """The body of measure, with the side runs already started when side_runs is given."""
+    full = side_runs is not None
+
     # Read the array's capacitors
     units = blocks.netlist_units(netlist)
     pieces, parasitic = blocks.piece_capacitances(folder, header, netlist)
@@ -125,6 +148,7 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
         results = run_transfer(folder / "transfer", header, netlist, vdd, vref, vcm, points)
     except TransferError as error:
         raise blocks.BlockRunError(f"transfer: {error}") from None
+    print(f"model: transfer took {results.cpu_s:.1f} s of CPU", flush=True)
     parameters = apply_transfer(parameters, points, results)
     log["transfer_levels_v"] = TRANSFER_LEVELS_V
     log["transfer_codes"] = [int(code) for code in codes]
@@ -139,8 +163,8 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
         return parameters, log
 
     # Measure settling and hold drift
-    settle = blocks.settling(folder, header, netlist, cells)
-    plates, drifts = blocks.hold_drift(folder, header, netlist, cells)
+    settle = side_runs["settle"].result()
+    plates, drifts = side_runs["hold"].result()
     parameters = replace(parameters, settle_residue=settle_residue(settle), leak_levels=plates, leak_drift=drifts)
     log["settle_ns"] = settle * 1e9
     log["settle_residue"] = parameters.settle_residue
@@ -149,7 +173,7 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
 
     # Tabulate the sampled error of a tone
     try:
-        sampled = run_sampling(folder / "sampling", header, netlist, vdd, vref, vcm)
+        sampled = side_runs["sampling"].result()
     except SamplingRunError as error:
         raise blocks.BlockRunError(f"sampling: {error}") from None
     parameters = replace(parameters, **sampling_table(sampled))
@@ -158,7 +182,7 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
     log["sampling_error_mv"] = [float(level_part.min() * 1e3), float(level_part.max() * 1e3)]
 
     # Measure the unit mismatch
-    unit, sigma = blocks.unit_sigma(folder, header)
+    unit, sigma = side_runs["unit"].result()
     parameters = replace(parameters, unit_capacitance=unit, unit_sigma=sigma)
     model.check_sigma(parameters)
     log["unit_ff"] = unit * 1e15

@@ -40,6 +40,15 @@ def roles(swap):
     return (copy, lower) if swap == 0 else (lower, copy)
 
 
+def track_levels(swap):
+    """Bottom-plate levels of all 32 pieces in track and reset (True is VREF).
+
+    The track pattern is the start pattern. A lift group, start_levels(swap) & ~track_levels(swap),
+    would rise from the sampling edge on; it is empty while the held plates are not lifted.
+    """
+    return start_levels(swap).copy()
+
+
 def driver_words(decisions, swap):
     """DRVP and DRVN after the moves of the given decisions (decision 1 first, True when P is higher)."""
     decisions = [bool(d) for d in decisions]
@@ -182,6 +191,19 @@ def move_steps(piece_p, piece_n, parasitic_p, parasitic_n, vref, swap):
     return steps
 
 
+def lift_steps(piece_p, piece_n, parasitic_p, parasitic_n, vref, swap):
+    """Both plates' step when the lift group rises from the track pattern to the start pattern.
+
+    Returns two arrays of shape (rows,), the P and N plates' rise, for each row of piece capacitances.
+    """
+    piece_p = np.atleast_2d(piece_p)
+    piece_n = np.atleast_2d(piece_n)
+    group = start_levels(swap) & ~track_levels(swap)
+    total_p = piece_p.sum(axis=1) + parasitic_p
+    total_n = piece_n.sum(axis=1) + parasitic_n
+    return vref * piece_p[:, group].sum(axis=1) / total_p, vref * piece_n[:, group].sum(axis=1) / total_n
+
+
 def side_error(parameters, level, slope):
     """One side's sampled error at plate levels and source slopes, 1-D arrays, bilinear in the table."""
     levels, slopes, table = parameters.sampling_levels, parameters.sampling_slopes, parameters.sampling_errors
@@ -244,17 +266,25 @@ def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, w
         ktc = np.sqrt(2.0 * BOLTZMANN * parameters.temperature_k / total)
         held = held + ktc * generator.standard_normal((rows, samples))
     scale = attenuation_at(parameters, held)
+    state_one = swap == 1
 
-    # Spread the hold drift over the decisions
-    plate_p = parameters.vcm + 0.5 * vin
-    plate_n = parameters.vcm - 0.5 * vin
+    # Lift both plates after sampling
+    # Only the two sides' difference reaches the held differential, and it is zero when they match.
+    lifts = [lift_steps(piece_p, piece_n, parameters.parasitic_p, parameters.parasitic_n, parameters.vref, state)
+             for state in (0, 1)]
+    lift_p = scale * np.where(state_one[None, :], lifts[1][0][:, None], lifts[0][0][:, None])
+    lift_n = scale * np.where(state_one[None, :], lifts[1][1][:, None], lifts[0][1][:, None])
+    held = held + lift_p - lift_n
+
+    # Spread the hold drift over the decisions, at the lifted plate levels
+    plate_p = parameters.vcm + 0.5 * vin + lift_p
+    plate_n = parameters.vcm - 0.5 * vin + lift_n
     drift = (np.interp(plate_p, parameters.leak_levels, parameters.leak_drift)
              - np.interp(plate_n, parameters.leak_levels, parameters.leak_drift))
 
     # Take both swap states' steps
     steps = [move_steps(piece_p, piece_n, parameters.parasitic_p, parameters.parasitic_n, parameters.vref, state)
              for state in (0, 1)]
-    state_one = swap == 1
 
     plate = held.copy()
     code = np.zeros((rows, samples), dtype=int)

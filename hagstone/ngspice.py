@@ -28,15 +28,21 @@ class NgspiceError(RuntimeError):
 def run_batch(folder, deck, log):
     """Run one deck in batch mode in its folder, write its log, and return the output and CPU seconds."""
     folder = Path(folder)
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    output = result.stdout + result.stderr
-    (folder / log).write_text(output)
-    cpu_s = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    if result.returncode != 0:
-        raise NgspiceError(f"ngspice exited with {result.returncode}; see {folder / log}")
-    marker = failure(result.stdout, result.stderr)
+    with open(folder / log, "w") as handle:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise NgspiceError("ngspice is not on the PATH") from None
+
+        # Wait for this process alone, since os.times adds up every child when runs overlap
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = (folder / log).read_text(errors="replace")
+    cpu_s = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {process.returncode}; see {folder / log}")
+    marker = failure(output)
     if marker:
         raise NgspiceError(f"ngspice reported '{marker}'; see {folder / log}")
     return output, cpu_s

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hagstone.model import PIECES, start_levels
+from hagstone.model import PIECES, track_levels
 from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
 # Time the conversions as the converter does
@@ -106,13 +106,20 @@ def sample_pwl(vdd, samples=SAMPLES):
     return " ".join(f"{at:.4f}n {level:.6g}" for at, level in points)
 
 
+def driver_lines():
+    """One driver a piece in swap state 0's track pattern.
+
+    The core's lift drivers hold their pieces through the same output stage, so plain drivers
+    stand for them while nothing lifts.
+    """
+    track = track_levels(0)
+    return "\n".join(f"XDRIVER{piece} vdd vref 0 {'high' if track[piece] else 'low'} bottom{piece} ref_driver"
+                     for piece in range(PIECES))
+
+
 def write_deck(folder, header, netlist, vdd, vref, vcm, samples=SAMPLES, max_step_ns=MAX_STEP_NS):
     """Write the deck of one run and return its path."""
-    start = start_levels(0)
-    drivers = "\n".join(
-        f"XDRIVER{piece} vdd vref 0 {'high' if start[piece] else 'low'} bottom{piece} ref_driver"
-        for piece in range(PIECES)
-    )
+    drivers = driver_lines()
     bottoms = " ".join(f"bottom{piece}" for piece in range(PIECES))
 
     deck = f"""* hagstone-sar sampling error run
@@ -138,12 +145,14 @@ XSWITCH vdd 0 sample input plate bootstrap_switch
 VSAMPLE sample 0 pwl({sample_pwl(vdd, samples)})
 
 * Load the plate with the comparator and its latch
-* CLK is held high, so the comparator sits in reset, and INN stands at the common mode.
+* CLK is held high and ENABLE low, so the comparator sits in reset, and INN stands at the common mode.
 VOTHER other 0 {vcm}
-XCOMPARATOR vdd 0 vdd plate other outp outn strongarm
+XCOMPARATOR vdd 0 vdd 0 plate other outp outn strongarm
 XLATCH vdd 0 outn outp q qb sr_latch
 
-* Hold the bottom plates in state 0's start pattern
+* Hold the bottom plates in state 0's track pattern
+* Leave out the lift, a DAC move whose gain the transfer run takes. Lifted, the plate here would
+* still be rising at the first decision with a slow driver, which the settle run judges.
 VHIGH high 0 pwl(0 0 {RAMP_NS}n {vdd})
 VLOW low 0 0
 XARRAY plate {bottoms} 0 cdac_array

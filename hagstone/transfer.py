@@ -1,20 +1,20 @@
 """Effective DAC attenuation run"""
 
 import argparse
-import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hagstone.model import PIECE_UNITS, PIECES, code_decisions, driver_words, ideal_codes, start_levels
-from hagstone.ngspice import failure, write_spiceinit
+from hagstone.model import PIECE_UNITS, PIECES, code_decisions, driver_words, ideal_codes, start_levels, track_levels
+from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "design" / "sar_core.spice"
+DESIGN = ROOT / "design"
+CORE = DESIGN / "sar_core.spice"
+
 
 PERIOD_NS = 62.5
 EDGE_NS = 1.0
@@ -111,6 +111,7 @@ def write_deck(folder, header, netlist, vdd, vref, vcm, points):
     """Write the deck of one run and return its path."""
     frames = schedule(len(points))
     start = start_levels(0)
+    track = track_levels(0)
 
     # Check the patterns
     words = []
@@ -134,21 +135,27 @@ def write_deck(folder, header, netlist, vdd, vref, vcm, points):
     sample = [(CONDITION_START_NS + CONTROL_DELAY_NS, vdd), (condition_end_ns + CONTROL_DELAY_NS, 0.0)]
 
     # Track each level, hold it, then move the drivers that differ and return them
+    # The comparator evaluates from the sampling edge until the drivers return.
+    compare = []
     for (level, _, _), frame in zip(points, frames):
         inputs["P"].append((frame.start_ns, vcm + level / 2))
         inputs["N"].append((frame.start_ns, vcm - level / 2))
         sample += [(frame.start_ns + CONTROL_DELAY_NS, vdd), (frame.sample_ns + CONTROL_DELAY_NS, 0.0)]
+        compare += [(frame.sample_ns + CONTROL_DELAY_NS, vdd), (frame.restore_ns + CONTROL_DELAY_NS, 0.0)]
 
-    # Move each driver that differs, then return it
+    # Lift from the track pattern at each sampling edge, move each driver that differs, then return it
+    # The controller holds the track pattern through reset and track, as here from time zero.
     drivers = []
     for side, index in [("P", 0), ("N", 1)]:
         for piece in range(PIECES):
-            level = vdd if start[piece] else 0.0
+            tracking = vdd if track[piece] else 0.0
+            starting = vdd if start[piece] else 0.0
             changes = []
             for frame, word in zip(frames, words):
                 final = vdd if word[index][piece] else 0.0
-                changes += [(frame.move_ns + CONTROL_DELAY_NS, final), (frame.restore_ns + CONTROL_DELAY_NS, level)]
-            drivers.append(f"VDRV{side}{piece} DRV{side}{piece} 0 pwl({pwl(level, changes)})")
+                changes += [(frame.sample_ns + CONTROL_DELAY_NS, starting), (frame.move_ns + CONTROL_DELAY_NS, final),
+                            (frame.restore_ns + CONTROL_DELAY_NS, tracking)]
+            drivers.append(f"VDRV{side}{piece} DRV{side}{piece} 0 pwl({pwl(tracking, changes)})")
     drivers = "\n".join(drivers)
 
     deck = f"""* hagstone-sar transfer run
@@ -177,9 +184,10 @@ RCLOCK CLK_SOURCE CLK 50
 
 * Stand in for the controller's bridges
 VSAMPLE SAMPLE 0 pwl({pwl(0.0, sample)})
+VCOMPARE COMPARE 0 pwl({pwl(0.0, compare)})
 {drivers}
 
-XCORE VDD VSS VREF VIP VIN CLK SAMPLE
+XCORE VDD VSS VREF VIP VIN CLK SAMPLE COMPARE
 + {' '.join(f'DRVP{i}' for i in range(PIECES))}
 + {' '.join(f'DRVN{i}' for i in range(PIECES))}
 + COMP COMPB sar_core
@@ -259,24 +267,15 @@ def run_transfer(folder, header, netlist, vdd, vref, vcm, points):
     write_spiceinit(folder)
     deck = write_deck(folder, header, netlist, vdd, vref, vcm, points)
 
-    # Run ngspice and take its own CPU time
-    # Wait for this process alone, since os.times would add up every child when runs overlap.
-    with open(folder / LOG, "w") as log:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise TransferError("ngspice is not on the PATH") from None
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise TransferError(f"ngspice exited with {process.returncode}; see {folder / LOG}")
-    marker = failure((folder / LOG).read_text(errors="replace"))
-    if marker:
-        raise TransferError(f"ngspice reported '{marker}'; see {folder / LOG}")
+    # Run ngspice
+    try:
+        _, cpu_s = run_batch(folder, deck.name, LOG)
+    except NgspiceError as error:
+        raise TransferError(str(error)) from None
 
     # Read the plates
     run = TransferRun(read_points(folder / RECORD, [level for level, _, _ in points]))
-    run.cpu_s = usage.ru_utime + usage.ru_stime
+    run.cpu_s = cpu_s
     return run
 
 

@@ -5,6 +5,7 @@ module sar_controller (
   input  logic        RST_N,
   input  logic        COMP,
   output logic        SAMPLE,
+  output logic        COMPARE,
   output logic [31:0] DRVP,
   output logic [31:0] DRVN,
   output logic [9:0]  CODE,
@@ -21,82 +22,83 @@ module sar_controller (
   // Start a halves and u at VREF in state 0, b halves and d in state 1
   localparam logic [15:0] START_STATE0 = 16'h407F;
 
-  logic [3:0]  cycle;
-  logic        swap;
-  logic [9:0]  decision;
+  logic [3:0]  cycle, cycle_next;
+  logic        swap, swap_next;
+  logic [9:0]  decision, decision_next;
 
-  logic [15:0] start;
-  logic [15:0] msb_p, msb_n;
-  logic [15:0] lower_p, lower_n;
-  logic        moving;
-  logic        msb_decision, unit_decision;
-  logic [3:0]  vref_unit;
-
-  // Count cycles, store decisions, rotate the swap state
-  // Reset parks the controller in cycle 15 so that the next edge starts a conversion.
-  always_ff @(posedge CLK) begin
-    if (!RST_N) begin
-      cycle    <= 4'd15;
-      swap     <= 1'b0;
-      decision <= '0;
-    end else begin
-      cycle <= cycle + 4'd1;
-      if (cycle >= 4'd4 && cycle <= 4'd13)
-        decision[4'd13 - cycle] <= COMP;
-      if (cycle == 4'd14)
-        swap <= ~swap;
-    end
-  end
-
-  // Decode the start pattern
-  assign start     = swap ? ~START_STATE0 : START_STATE0;
-  assign moving    = cycle >= 4'd5 && cycle <= 4'd14;
-  assign vref_unit = swap ? UNIT_D : UNIT_U;
-
-  // Pick out the decisions of weights 256 and 1
-  // Icarus handles a constant select inside always_comb poorly, so take them here.
-  assign msb_decision  = decision[9];
-  assign unit_decision = decision[1];
-
-  // Apply the moves of the decisions made so far
+  // Decode the drive pattern of a cycle from the state it starts with
   // Decision j sits in decision[10 - j] and is applied from cycle j + 4.
-  always_comb begin
+  function automatic logic [63:0] drive(input logic [3:0] at_cycle, input logic at_swap,
+                                        input logic [9:0] at_decision);
+    logic [15:0] start, msb_p, msb_n, lower_p, lower_n;
+    logic        moving;
+    logic [3:0]  vref_unit;
+
+    start     = at_swap ? ~START_STATE0 : START_STATE0;
+    moving    = at_cycle >= 4'd5 && at_cycle <= 4'd14;
+    vref_unit = at_swap ? UNIT_D : UNIT_U;
+
     msb_p   = start;
-    msb_n   = start;
+    msb_n   = msb_p;
     lower_p = start;
     lower_n = start;
 
     if (moving) begin
       // Move the MSB set
-      msb_p = {16{~msb_decision}};
-      msb_n = {16{msb_decision}};
+      msb_p = {16{~at_decision[9]}};
+      msb_n = {16{at_decision[9]}};
 
       // Move the half pairs of weights 128 to 2
       for (int j = 2; j <= 8; j++) begin
-        if (cycle >= 4'(j + 4)) begin
-          lower_p[HALF_A + j - 2] = ~decision[10 - j];
-          lower_p[HALF_B + j - 2] = ~decision[10 - j];
-          lower_n[HALF_A + j - 2] = decision[10 - j];
-          lower_n[HALF_B + j - 2] = decision[10 - j];
+        if (at_cycle >= 4'(j + 4)) begin
+          lower_p[HALF_A + j - 2] = ~at_decision[10 - j];
+          lower_p[HALF_B + j - 2] = ~at_decision[10 - j];
+          lower_n[HALF_A + j - 2] = at_decision[10 - j];
+          lower_n[HALF_B + j - 2] = at_decision[10 - j];
         end
       end
 
       // Drop the VREF unit on the higher side
-      if (cycle >= 4'd13) begin
-        lower_p[vref_unit] = ~unit_decision;
-        lower_n[vref_unit] = unit_decision;
+      if (at_cycle >= 4'd13) begin
+        lower_p[vref_unit] = ~at_decision[1];
+        lower_n[vref_unit] = at_decision[1];
       end
+    end
+
+    // Map the MSB and lower roles onto the copy and lower sets
+    drive = at_swap ? {msb_p, lower_p, msb_n, lower_n} : {lower_p, msb_p, lower_n, msb_n};
+  endfunction
+
+  // Step the cycle, store the decision, rotate the swap state
+  // Reset parks the controller in cycle 15 so that the next edge starts a conversion.
+  always_comb begin
+    cycle_next    = cycle + 4'd1;
+    swap_next     = swap;
+    decision_next = decision;
+    if (cycle >= 4'd4 && cycle <= 4'd13)
+      decision_next[4'd13 - cycle] = COMP;
+    if (cycle == 4'd14)
+      swap_next = ~swap;
+    if (!RST_N) begin
+      cycle_next    = 4'd15;
+      swap_next     = 1'b0;
+      decision_next = '0;
     end
   end
 
-  // Map the MSB and lower roles onto the copy and lower sets
-  assign DRVP = swap ? {msb_p, lower_p} : {lower_p, msb_p};
-  assign DRVN = swap ? {msb_n, lower_n} : {lower_n, msb_n};
+  // Register the state and every output of the next cycle
+  // No decode of the counter reaches a port, so no glitch reaches a switch or a driver.
+  always_ff @(posedge CLK) begin
+    cycle        <= cycle_next;
+    swap         <= swap_next;
+    decision     <= decision_next;
+    SAMPLE       <= cycle_next <= 4'd3;
+    COMPARE      <= cycle_next >= 4'd4 && cycle_next <= 4'd13;
+    VALID        <= cycle_next == 4'd14;
+    {DRVP, DRVN} <= drive(cycle_next, swap_next, decision_next);
+  end
 
-  // Decode the status outputs
-  assign SAMPLE = cycle <= 4'd3;
-  assign VALID  = cycle == 4'd14;
-  assign CODE   = decision;
-  assign SWAP   = swap;
+  assign CODE = decision;
+  assign SWAP = swap;
 
 endmodule

@@ -6,26 +6,27 @@
 // of the deck follow that order.
 module sar_cosim (
   input  logic [2:0]  inputs,
-  output logic [12:0] status,
+  output logic [13:0] status,
   output logic [31:0] drvp,
   output logic [31:0] drvn
 );
 
-  logic sample, valid, swap;
+  logic sample, compare, valid, swap;
   logic [9:0] code;
 
   sar_controller controller (
-    .CLK    (inputs[2]),
-    .RST_N  (inputs[1]),
-    .COMP   (inputs[0]),
-    .SAMPLE (sample),
-    .DRVP   (drvp),
-    .DRVN   (drvn),
-    .CODE   (code),
-    .VALID  (valid),
-    .SWAP   (swap)
+    .CLK     (inputs[2]),
+    .RST_N   (inputs[1]),
+    .COMP    (inputs[0]),
+    .SAMPLE  (sample),
+    .COMPARE (compare),
+    .DRVP    (drvp),
+    .DRVN    (drvn),
+    .CODE    (code),
+    .VALID   (valid),
+    .SWAP    (swap)
   );
 
-  assign status = {sample, valid, swap, code};
+  assign status = {sample, compare, valid, swap, code};
 
 endmodule

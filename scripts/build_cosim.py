@@ -9,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hagstone.ngspice import write_spiceinit  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "sar_cosim.sv", ROOT / "rtl" / "sar_controller.sv"]
 INCLUDE = ROOT / "benches" / "controller.inc"
 BUILD = ROOT / "build" / "cosim"
@@ -19,7 +23,7 @@ LIBRARY = BUILD / "sar_cosim.so"
 NODE_PREFIX = "digital_"
 PORT_BITS = {
     "inputs": ["clk", "rst_n", "comp"],
-    "status": ["sample", "valid", "swap"] + [f"code{i}" for i in range(9, -1, -1)],
+    "status": ["sample", "compare", "valid", "swap"] + [f"code{i}" for i in range(9, -1, -1)],
     "drvp": [f"drvp{i}" for i in range(31, -1, -1)],
     "drvn": [f"drvn{i}" for i in range(31, -1, -1)],
 }
@@ -41,6 +45,9 @@ def run_vlnggen():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
     log_path = BUILD / "vlnggen.log"
+
+    # Start ngspice from the build folder with its own start-up file, not the caller's
+    write_spiceinit(WORK)
     command = ["ngspice", "--", "vlnggen", "-Wall", "--top-module", "sar_cosim"]
     command += [str(path) for path in SOURCES]
     say("running " + " ".join(command[:-len(SOURCES)] + [str(p.relative_to(ROOT)) for p in SOURCES]))

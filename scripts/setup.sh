@@ -14,6 +14,11 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends "${need_apt[@]}"
 fi
 
+# Fall back to the tools' own install folders
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+echo "setup: PDK_ROOT is $PDK_ROOT, FLOW_HOME is $FLOW_HOME"
+
 # Check the tools that come with the machine
 missing=0
 for tool in ngspice verilator iverilog yosys openroad klayout signoff python3; do

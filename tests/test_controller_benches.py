@@ -5,7 +5,7 @@ import pytest
 
 from benches import controller_bench, controller_reset
 from benches.controller_bench import BenchError
-from hagstone.model import PIECE_UNITS, Parameters
+from hagstone.model import PIECE_UNITS, Parameters, driver_words, track_levels
 
 MAIN_LINES = 4
 RESETS = 2
@@ -15,10 +15,11 @@ BENCH_SUMMARY = [
     "controller_bench: checked 3 conversions in swap state 1",
     "controller_bench: checked 2 resets in the middle of a conversion",
     "controller_bench: checked 120 cycles",
+    "controller_bench: checked 40 driver word pairs in track and 80 in bit cycles",
 ]
 
 RESET_SUMMARY = [
-    "controller_reset: checked 77 output bits at 7 points in reset and 68 after release",
+    "controller_reset: checked 78 output bits at 7 points in reset and 68 after release",
 ]
 
 
@@ -37,10 +38,13 @@ def bench_output(misses, counted=None, summary=BENCH_SUMMARY, end=True):
     return "\n".join(lines) + "\n"
 
 
-def reset_output(names, counted=None, summary=RESET_SUMMARY, end=True):
+def reset_output(names, counted=None, summary=RESET_SUMMARY, end=True, wrong=(), counted_wrong=None):
     lines = [f"controller_reset: unknown {name} at 41.25 ns, reset held, 1 edges in" for name in names]
+    lines += [f"controller_reset: wrong {name} at 72.50 ns, reset held, 2 edges in" for name in wrong]
     lines += summary
     lines += [f"controller_reset: counted {len(names) if counted is None else counted} unknown output bits"]
+    lines += [f"controller_reset: counted {len(wrong) if counted_wrong is None else counted_wrong} "
+              "output bits off the hold state in reset"]
     if end:
         lines += ["controller_reset: end of test"]
     return "\n".join(lines) + "\n"
@@ -64,6 +68,9 @@ def test_bench_counts_misses():
     (bench_output(0).replace("checked 3 conversions", "checked 1 conversions"), "too few conversions"),
     (bench_output(0) + "controller_bench: end of bench\n", "two end markers"),
     (bench_output(0).replace("checked 120 cycles", "checked 12O cycles"), "a garbled tally"),
+    (bench_output(0, summary=BENCH_SUMMARY[:3]), "no tally of driver words"),
+    (bench_output(0).replace("and 80 in bit cycles", "and 76 in bit cycles"), "a bit cycle left unchecked"),
+    (bench_output(0).replace("40 driver word pairs", "34 driver word pairs"), "a track cycle left unchecked"),
     ("ERROR: controller_bench.sv:156: $fscanf argument 5 is not assignable.\n" + bench_output(0),
      "a simulator error"),
     ("", "no output"),
@@ -80,6 +87,13 @@ def test_reset_names_unknown_bits():
     assert controller_reset.parse(reset_output(["SWAP", "DRVP[3]"]))["unknown"] == ["SWAP", "DRVP[3]"]
 
 
+def test_reset_names_bits_off_the_hold_state():
+    say("reading a reset output with COMPARE and SAMPLE off the hold state")
+    result = controller_reset.parse(reset_output([], wrong=["COMPARE", "SAMPLE"]))
+    assert result["wrong"] == ["COMPARE", "SAMPLE"]
+    assert result["unknown"] == []
+
+
 @pytest.mark.parametrize("output, reason", [
     (reset_output(["SWAP"], counted=0), "a count below the bits named"),
     (reset_output([], counted=1), "a count above the bits named"),
@@ -88,7 +102,11 @@ def test_reset_names_unknown_bits():
     (reset_output([], summary=[]), "no tally of checks"),
     (reset_output([]).replace("7 points in reset", "0 points in reset"), "no check in reset"),
     (reset_output([]).replace("68 after release", "0 after release"), "no check after release"),
-    (reset_output([]).replace("77 output bits", "76 output bits"), "a bit left out"),
+    (reset_output([]).replace("78 output bits", "77 output bits"), "a bit left out"),
+    (reset_output([], wrong=["COMPARE"], counted_wrong=0), "a count below the wrong bits named"),
+    (reset_output([], wrong=["COMPARE", "COMPARE"]), "a wrong bit named twice"),
+    (reset_output([]).replace("controller_reset: counted 0 output bits off the hold state in reset\n", ""),
+     "no tally of the hold state"),
     ("VCD info: dumpfile waves.vcd opened for output.\n" + reset_output([]), "a line not understood"),
     ("", "no output"),
 ])
@@ -96,6 +114,26 @@ def test_reset_refuses_bad_output(output, reason):
     say(f"expecting a refusal for {reason}")
     with pytest.raises(BenchError):
         controller_reset.parse(output)
+
+
+def test_cycle_words_follow_the_model():
+    # Code 0b1011001110 decides 1, 0, 1, 1, 0, 0, 1, 1, 1, 0
+    say("checking the stimulus words of a code against the model's driver words")
+    words = controller_bench.cycle_words(0b1011001110, 1)
+    assert len(words) == controller_bench.BIT_CYCLES
+    decisions = [True, False, True, True, False, False, True, True, True, False]
+    for cycle, pair in zip(range(4, 15), words):
+        drvp, drvn = driver_words(decisions[:min(cycle - 4, 9)], 1)
+        assert pair == (controller_bench.word(drvp), controller_bench.word(drvn))
+    assert words[0][0] == words[0][1] == 0xBF80BF80
+    assert words[1][0] == 0xBF80BF80 & 0x0000FFFF
+    assert words[-1] == words[-2]
+
+
+def test_track_words_are_the_start_pattern():
+    say("checking the track words: both sets at their start pattern")
+    assert controller_bench.word(track_levels(0)) == 0x407F407F
+    assert controller_bench.word(track_levels(1)) == 0xBF80BF80
 
 
 def test_pieces_are_off_both_ways():

@@ -144,3 +144,90 @@ def test_sampling_error_keeps_slope_and_curvature_only():
     print(f"model: still {held_still}, moving {moving}")
     assert np.max(np.abs(held_still)) < 2e-5
     assert np.allclose(moving - held_still, -delay * 2e6, atol=1e-7)
+
+
+def lifted_track(swap):
+    levels = model.start_levels(swap).copy()
+    levels[model.roles(swap)[0]] = False
+    return levels
+
+
+@pytest.fixture
+def lifted(monkeypatch):
+    # Hold the MSB set at VSS in track, as a lifted core would, since the converter's own track
+    # pattern is the start pattern and leaves the lift terms at zero
+    monkeypatch.setattr(model, "track_levels", lifted_track)
+
+
+def lift_group(swap):
+    return model.start_levels(swap) & ~model.track_levels(swap)
+
+
+def mid_code_edge(parameters, swap, span=0.01, steps=50):
+    """Input at which the noiseless model steps from code 511 to 512, by bisection."""
+    low, high = -span, span
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        code = model.convert(parameters, np.array([[middle]]), swap, with_noise=False)[0, 0]
+        low, high = (low, middle) if code >= 512 else (middle, high)
+    return 0.5 * (low + high)
+
+
+def test_lift_group_is_the_msb_sets_vref_half(lifted):
+    print("model: lift groups of both swap states")
+    assert list(np.flatnonzero(lift_group(0))) == [0, 1, 2, 3, 4, 5, 6, 14]
+    assert list(np.flatnonzero(lift_group(1))) == [23, 24, 25, 26, 27, 28, 29, 31]
+    assert model.PIECE_UNITS[lift_group(0)].sum() == model.PIECE_UNITS[lift_group(1)].sum() == 128
+
+
+def test_lift_with_equal_sides_moves_no_code(lifted, monkeypatch):
+    print("model: pieces 1% apart from each other but equal on both sides, with and without the lift")
+    generator = np.random.default_rng(7)
+    pieces = model.PIECE_UNITS * UNIT * (1.0 + 0.01 * generator.standard_normal(model.PIECES))
+    parameters = ideal(piece_p=pieces.copy(), piece_n=pieces.copy(), parasitic_p=20e-15, parasitic_n=20e-15)
+    vin = model.ramp(parameters, 20000)
+    swap = model.alternating_swap(vin.size)
+    lifted = model.convert(parameters, vin[None, :], swap, with_noise=False)[0]
+    monkeypatch.setattr(model, "lift_steps", lambda piece_p, *rest: (np.zeros(len(np.atleast_2d(piece_p))),) * 2)
+    unlifted = model.convert(parameters, vin[None, :], swap, with_noise=False)[0]
+    print(f"model: {np.count_nonzero(lifted != unlifted)} of {vin.size} codes differ")
+    assert np.array_equal(lifted, unlifted)
+
+
+@pytest.mark.parametrize("side, swap", [("p", 0), ("n", 0), ("p", 1)])
+def test_heavier_lift_group_gives_its_offset(lifted, side, swap):
+    heavier = np.where(lift_group(swap), 1.001, 1.0)
+    parameters = ideal(**{f"piece_{side}": model.PIECE_UNITS * UNIT * heavier})
+
+    # Expect the lift's difference, which the MSB decision sees at mid-scale
+    lift = model.PIECE_UNITS[lift_group(swap)].sum() * UNIT
+    total = model.PIECE_UNITS.sum() * UNIT
+    difference = parameters.vref * (1.001 * lift / (total + 0.001 * lift) - lift / total)
+    expected_lsb = (difference if side == "p" else -difference) / parameters.lsb
+    offset_lsb = -mid_code_edge(parameters, swap) / parameters.lsb
+    print(f"model: {side.upper()} side's lift group 0.1% heavier in state {swap}, offset {offset_lsb:+.4f} LSB,"
+          f" expected {expected_lsb:+.4f} LSB")
+    assert abs(expected_lsb) == pytest.approx(0.25 * 0.75 * 1e-3 / parameters.lsb, rel=1e-3)
+    assert offset_lsb == pytest.approx(expected_lsb, rel=0.01)
+
+
+def test_hold_drift_reads_the_lifted_plate_levels(lifted):
+    print("model: drift of 5 LSB only for plates between 0.26 and 0.30 V, input -0.94 V")
+    parameters = ideal()
+    band = dict(leak_levels=np.array([0.0, 0.26, 0.27, 0.29, 0.30, 2.0]))
+    lifted_band = replace(parameters, leak_drift=np.array([0.0, 0.0, 5.0, 5.0, 0.0, 0.0]) * parameters.lsb, **band)
+    vin = np.array([[-0.94]])
+    plain = model.convert(parameters, vin, 0, with_noise=False)[0, 0]
+    drifted = model.convert(lifted_band, vin, 0, with_noise=False)[0, 0]
+    print(f"model: code {plain} without drift, {drifted} with drift at the lifted P plate of 0.28 V")
+    assert drifted - plain >= 3
+
+    # Leave a plate at its sampled level of 0.03 V alone
+    unlifted_band = replace(lifted_band, leak_levels=np.array([0.0, 0.01, 0.02, 0.04, 0.05, 2.0]))
+    assert model.convert(unlifted_band, vin, 0, with_noise=False)[0, 0] == plain
+
+
+def test_converter_track_pattern_lifts_nothing():
+    print("model: the converter's track pattern is its start pattern in both swap states")
+    for swap in (0, 1):
+        assert not lift_group(swap).any()

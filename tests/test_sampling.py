@@ -180,3 +180,18 @@ def test_failing_simulation_fails(tmp_path):
     print("test_sampling: running ngspice on a netlist without the blocks", flush=True)
     with pytest.raises(SamplingRunError, match="ngspice"):
         run_sampling(tmp_path / "run", header, netlist, 1.2, 1.0, VCM)
+
+
+def test_drivers_hold_the_track_pattern():
+    lines = sampling.driver_lines().splitlines()
+    assert len(lines) == 32
+    for piece, line in enumerate(lines):
+        level = "high" if piece % 16 in (0, 1, 2, 3, 4, 5, 6, 14) else "low"
+        assert line.split()[4:] == [level, f"bottom{piece}", "ref_driver"], line
+    print("test_sampling: both sets sit in state 0's start pattern", flush=True)
+
+
+def test_deck_holds_the_comparator_in_reset(tmp_path):
+    deck = sampling.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 1.0, VCM).read_text()
+    assert "XCOMPARATOR vdd 0 vdd 0 plate other outp outn strongarm" in deck
+    print("test_sampling: CLK high and ENABLE low", flush=True)

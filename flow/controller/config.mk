@@ -27,14 +27,16 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(CONTROLLER_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(CONTROLLER_FLOW_DIR)/fastroute.tcl
 
-# Keep clock buffers within the fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Keep clock buffers within the fanout limit of 8, with no dummy loads
+# CTS_ARGS replaces the stock arguments. With 82 registers a buffer every 100 um left the root
+# driving 16 leaf buffers, and 50 um gives the tree a middle level. Dummy loads would leave
+# outputs without parasitics, which the timing refuses.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 50 -dont_use_dummy_load
 
-# Read the SDC again after the tree and before global routing, then repair
+# Propagate the clock after the tree, then repair
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CONTROLLER_FLOW_DIR)/post_cts.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(CONTROLLER_FLOW_DIR)/pre_global_route.tcl
 
 # Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -27,9 +27,10 @@ set_input_delay -clock clk -min 0 [get_ports RST_N]
 set_input_delay -clock clk -clock_fall -max 25 [get_ports COMP]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports COMP]
 
-# Switch the array within 5 ns of the rising edge
+# Switch the array and the comparator enable within 5 ns of the rising edge
 # The DAC needs 25 ns of the 31.25 ns half period to settle, and the reference driver about 1 ns.
-set array_outputs [get_ports {SAMPLE DRVP[*] DRVN[*]}]
+# COMPARE gates the comparator's clock, which must see it settled long before the falling edge.
+set array_outputs [get_ports {SAMPLE COMPARE DRVP[*] DRVN[*]}]
 set_output_delay -clock clk -max [expr {$clk_period - 5.0}] $array_outputs
 set_output_delay -clock clk -min 0 $array_outputs
 

@@ -3,9 +3,10 @@ SAR controller sequence
 .param vdd=1.2
 .include controller.inc
 
-* Clock at 16 MHz with 1 ns edges
-* Rising edge n crosses vdd/2 at 10.5 ns + n x 62.5 ns.
-VCLK CLK 0 PULSE(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+* Clock at 16 MHz with 1 ps edges
+* Rising edge n crosses vdd/2 at 10.5 ns + n x 62.5 ns. The input bridge sees a crossing only
+* at a time point, and the edge's end is a breakpoint, so it takes the clock within 1 ps.
+VCLK CLK 0 PULSE(0 {vdd} 10.4995n 1p 1p 31.249n 62.5n)
 
 * Hold reset through edge 3
 * Edge 4 starts conversion 1 (swap 0) and edge 20 conversion 2 (swap 1).
@@ -24,7 +25,7 @@ VCOMP COMP 0 PWL(0 {vdd}
 + 2046.25n {vdd} 2047.25n 0 2108.75n 0 2109.75n {vdd})
 
 * Save the stimulus and the bridged outputs
-.save v(CLK) v(RST_N) v(COMP) v(SAMPLE) v(VALID) v(SWAP)
+.save v(CLK) v(RST_N) v(COMP) v(SAMPLE) v(COMPARE) v(VALID) v(SWAP)
 + v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(CODE8) v(CODE9)
 + v(DRVP0) v(DRVP1) v(DRVP2) v(DRVP3) v(DRVP4) v(DRVP5) v(DRVP6) v(DRVP7)
 + v(DRVP8) v(DRVP9) v(DRVP10) v(DRVP11) v(DRVP12) v(DRVP13) v(DRVP14) v(DRVP15)

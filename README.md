@@ -73,11 +73,11 @@ With no mismatch at all, the extracted wiring leaves -0.24 LSB of DNL at the wei
 
 | check | what it does | figure |
 |---|---|---|
-| `benches/controller_bench.py` | a SystemVerilog bench in Icarus around a converter model with a different error of 3% to 20% on each of the 64 pieces, holding 400 codes in both swap states to the Python model's, and resets in every cycle of both states | `controller_bench.failures` |
-| `benches/controller_reset.py` | an Icarus test that drives COMP with unknowns and counts every output bit left unknown during and after reset | `controller_reset.unknown_outputs` |
-| `benches/controller_flow.py` | the kit's stock OpenROAD flow with `flow/controller/`, timed one corner at a time on the routed block with a 5% derate | `controller_flow.route_violations`, `slack_slow_ns`, `slack_fast_ns` |
+| `benches/controller_bench.py` | a SystemVerilog bench in Icarus around a converter model with a different error of 3% to 20% on each of the 64 pieces, holding 400 codes in both swap states to the Python model's, DRVP and DRVN to `hagstone.model.driver_words()` in every bit cycle and to the track pattern in every track cycle, SAMPLE, COMPARE, VALID and SWAP in every cycle, and resets in every cycle of both states | `controller_bench.failures` |
+| `benches/controller_reset.py` | an Icarus test that drives COMP with unknowns, counts every output bit left unknown during and after reset, and every bit that differs from the hold state while reset is held | `controller_reset.unknown_outputs`, `hold_state_misses` |
+| `benches/controller_flow.py` | the kit's stock OpenROAD flow with `flow/controller/`, timed one corner at a time on the routed block with a 5% derate | `controller_flow.route_violations`, `slack_slow_ns`, `slack_fast_ns`, `antenna_violations`, `slew_violations`, `capacitance_violations`, `fanout_violations`, `unregistered_outputs` |
 
-The routed controller has 304 cells and took about 95 s. Its setup slack at the slow corner is set by the array outputs, which must switch within 5 ns of the rising edge, and its hold slack at the fast corner by one register path. The stock flow rewrites the SDC between stages without the derate, so two hooks read the project's SDC again.
+The stock clock tree stage repairs with an ideal clock, so a hook reads the project's SDC again with the clock propagated before the repair. The flow bench fails on any OpenSTA warning, among them "There are N unconstrained endpoints.", and on "Found N unannotated drivers.", and prints antenna, slew, capacitance and fanout violations as figures. It also traces every output port through buffers back to a flip-flop and counts the ports that are not, as `controller_flow.unregistered_outputs`.
 
 ## Planted faults
 
@@ -94,13 +94,17 @@ One conversion takes 16 clock periods of 62.5 ns, counted from the rising edge t
 
 | cycles | phase | what happens |
 |---|---|---|
-| 0 to 3 | track | SAMPLE high, top plates follow VIP and VIN |
-| 4 | bit 1 | the rising edge opens the switches, the comparator fires while CLK is low |
+| 0 to 3 | track | SAMPLE high, top plates follow VIP and VIN, bottom plates in the track pattern |
+| 4 | bit 1 | the rising edge opens the switches and raises COMPARE, the core lifts both plates, the comparator fires while CLK is low |
 | 5 to 13 | bits 2 to 10 | the rising edge registers the last decision and moves one capacitor |
-| 14 | output | decision 10 registered, CODE and SWAP valid with VALID |
-| 15 | rotate | swap state toggled, bottom plates to the next state's start pattern |
+| 14 | output | decision 10 registered, CODE and SWAP valid with VALID, COMPARE low |
+| 15 | rotate | swap state toggled, bottom plates to the next state's track pattern |
 
-Reset is synchronous and holds the controller in cycle 15 with SAMPLE low, swap state 0 and state 0's start pattern, so the boost capacitors charge during reset. Release reset at least one conversion after the supply has settled.
+Every output of the controller leaves it from a flip-flop, so no decode of its cycle counter reaches a switch or a driver. The comparator evaluates only while CLK is low and COMPARE is high, in cycles 4 to 13. Through track, output, rotation and reset it sits in reset, so the sampling edge meets no reset kick.
+
+The track pattern is the start pattern with the MSB set's VREF half at VSS (the a halves and u of the copy set in swap state 0, the b halves and d of the lower set in state 1). The controller raises that half with the sampling edge, and the core passes the rise to those pieces only once the switch gates are below the held plates, about 2 to 3 ns later. Both plates then step up by about a quarter of VREF, which moves no code, so a plate sampled at 0 V holds near 0.25 V and the comparator works at a common mode of about 0.75 V.
+
+Reset is synchronous and holds the controller in cycle 15 with SAMPLE and COMPARE low, swap state 0 and state 0's track pattern, so the boost capacitors charge during reset. Release reset at least one conversion after the supply has settled.
 
 ## Ports
 
@@ -113,7 +117,7 @@ Reset is synchronous and holds the controller in cycle 15 with SAMPLE low, swap 
 | RST_N | digital in | synchronous active-low reset (controller) |
 | CODE[9:0], VALID, SWAP | digital out | output code, its strobe in cycle 14, and the swap state of that conversion (controller) |
 
-The core (`design/sar_core.spice`) also carries SAMPLE, DRVP[31:0], DRVN[31:0], COMP and COMPB between itself and the controller.
+The core (`design/sar_core.spice`) also carries SAMPLE, COMPARE, DRVP[31:0], DRVN[31:0], COMP and COMPB between itself and the controller. In the convert bench the bridges from the controller carry the routed controller's clock-to-output delays and slews at each corner, from `benches/controller_delays.toml`. `make delays` runs the flow and writes that file with `scripts/controller_delays.py` from OpenSTA's arrivals on the routed block, without the 5% derate. The convert bench takes the typical Liberty corner at tt, the slow one at ss_cold and the fast one at ff_hot. Note that the platform's slow Liberty is at 125 C and its fast one at -40 C, the opposite temperatures of ss_cold and ff_hot, since the platform has no other.
 
 ## Start-up and stability
 
@@ -121,17 +125,13 @@ The converter has no feedback amplifier and no bias circuit, so no stability or 
 
 ## Sampling switch in hold
 
-Each switch samples through two NMOS devices in series on one bootstrapped gate. In hold the middle node is pulled to VDD, and the gate is discharged onto a local node that a 110 fF capacitor kicks about 0.25 V below VSS once the gate is down. Both devices then hold at a negative gate voltage, so a plate sampled near VSS does not leak away at ff_hot. The row `hold_droop` of `signoff/hagstone_sar.toml` holds a plate sampled at 0.03 V for 9.5 periods with its input swinging across the range, and limits its drift to 0.25 LSB at every corner. The kicked node puts up to 1.60 V across some device terminals at ff_hot, which is listed in `signoff/pending`.
+Each switch samples through two NMOS devices in series on one bootstrapped gate. In hold the gate discharges to VSS through a cascode whose gate sits at VDD, with a poly resistor above it, and a PMOS holds the cascode's source at VDD through track, so no node of the switch goes below VSS. The boost capacitor (0.87 pF) recharges to VDD in hold. The middle node sits a threshold below VDD in hold.
 
-The switch's own figures come from `benches/switch_char.toml`, outside CI, on the schematic.
+With its gate at VSS, an output device beside a plate held near 0 V would leak 38 nA at ff_hot (16 um by 0.13 um, a run of the kit's model at 105 C), and a longer device leaks more in this kit, not less (104 nA at 0.2 um, 216 nA at 0.5 um). The core therefore lifts the held plates. The drivers of the 16 lift-capable pieces a side (`design/lift_driver.spice`) take their control through an AND with a delayed hold signal (`design/lift_delay.spice`), so the MSB set's VREF half rises only once both switch gates are down, 1.2 to 2.9 ns after them. Both plates step up by about 246 mV, and a plate sampled at 0.03 V then holds near 0.27 V, where the output device sits at a Vgs of about -0.27 V.
 
-| figure | corner | value | run |
-|---|---|---|---|
-| Ron over 0 to 1 V | ss_cold | 112 to 182 ohm | `signoff sim benches/switch_char.toml switch_ron --corner ss_cold`, 2026-12-23 |
-| leakage into the held plate at 0, 0.03 and 0.5 V | ff_hot | 0.84, 0.61 and 0.36 nA | `... switch_leak --corner ff_hot`, 2026-12-23 |
-| pedestal spread, 0.05 to 0.95 V | ss_cold | -1.36 mV | `... switch_pedestal --corner ss_cold`, 2026-12-23 |
-| error of a 490 kHz tone, worst of 100 samples | ss_cold | 0.040 mV | `... switch_tone --corner ss_cold`, 2026-12-23 |
-| error of a 490 kHz tone, worst of 100 samples | ff_hot | 0.34 mV | `... switch_tone --corner ff_hot`, 2026-12-23 |
+The row `hold_droop` of `signoff/hagstone_sar.toml` holds a P plate sampled at 0.03 V in the whole core, with the lift and the comparator clocked as in the converter, and measures its drift from the moment both gates reach VSS to the last decision. The drift across the lift's own step is an estimate at the rate measured before it. In `signoff sim` of 2026-12-24 it gave 0.067 LSB at tt, 0.308 LSB at ss_cold and 0.775 LSB at ff_hot against 0.25 LSB. At ss_cold the plates move 1.2 to 1.6 mV in the 3 ns before the lift and by less than 0.03 mV from decision 1 to the last decision, so the miss comes from the switch's turn-off tail, which the bench's window takes in. The miss is listed in `signoff/pending`. The model takes only the drift after decision 1, since the transfer run reads the held level just before decision 1 and so already holds the turn-off and the lift.
+
+The stress bench `switch_stress`, which is to hold every device of the switch to 1.32 V for anything that lasts 1 ns and to 1.5 V at any instant, is not finished, and the switch's Ron, tone distortion and crossings are not run on this switch. All three are listed in `signoff/pending`. The landed switch, which held its gate 0.27 V below VSS, put up to 1.60 V across one pair of terminals at ff_hot.
 
 ## Drawn unit array
 
@@ -224,7 +224,7 @@ bash scripts/setup.sh
 make check
 ```
 
-The first installs missing Debian packages, checks that the tools are on your PATH, and makes `build/venv` with the Python packages of `requirements.txt`. The second builds the controller for d_cosim, draws the array, runs the pytest cases and the own rule check, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) runs exactly these two commands.
+The first installs missing Debian packages, checks that the tools are on your PATH, and makes `build/venv` with the Python packages of `requirements.txt`. Where you have not set `PDK_ROOT` or `FLOW_HOME`, it and the Makefile take the tools' own folders, `/opt/pdk` and `/opt/orfs/flow`. Each target that simulates draws the array and builds the controller first where they are missing, so `make typ` works straight after set-up. The second builds the controller for d_cosim, draws the array, runs the pytest cases and the own rule check, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) runs exactly these two commands.
 
 `signoff` is the project's sign-off, and a tool the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
@@ -243,6 +243,7 @@ The first installs missing Debian packages, checks that the tools are on your PA
 | `make model` | runs the error and noise model at every corner |
 | `make sndr-long` | records long model runs from the last `make model` |
 | `make datasheet RUN_NAME="..."` | writes `doc/datasheet.md` from the last whole signoff run, or from the folders in `SIGNOFF_RUNS` |
+| `make delays` | runs the controller's flow and writes the bridges' delays to `benches/controller_delays.toml` |
 
 ## Run times
 

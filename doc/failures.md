@@ -158,10 +158,10 @@ Fix: the transfer run uses reltol 1e-4, which takes 143 s of CPU at tt instead o
 Cause: after the supply ramp the top plates float below VSS, and the boost charge at the start of a track depends on the plates' level before it, so the first point's held value moved by 60 to 90 uV with the length of the start-up.
 Fix: the deck tracks the first level for two periods after the ramp and holds for two before the first point.
 
-## Stock flow dropped the derate
+## Stock flow dropped the derate (wrong diagnosis)
 
-Cause: the stock flow rewrites the SDC with write_sdc between stages, and that leaves out set_timing_derate, so its repairs after the floorplan ran without the 5% derate.
-Fix: two hooks read the project's SDC again after clock tree synthesis and before global routing, and the bench sets the derate itself when it times the routed block.
+Cause as first recorded: the stock flow rewrites the SDC with write_sdc between stages and drops set_timing_derate. A later reading of every stage's SDC, from 1_synth.sdc to 6_final.sdc, found the derate in each, so that cause was wrong. The real one is that the stock clock tree stage loads the SDC with an ideal clock, since the SDC propagates the clock only once the tree is built, and so repairs after the tree without its latency and skew.
+Fix: one hook reads the project's SDC again after clock tree synthesis with the clock propagated, before the repair. The second hook, before global routing, did nothing and is gone, because global routing loads 4_cts.sdc, which already has the derate and the propagated clock.
 
 ## Sampled-error run scattered with the charge tolerance
 
@@ -177,3 +177,48 @@ Fix: one warm-up conversion that is not recorded.
 
 Cause: the transfer run opened the switches 1 ns after the clock edge, during the comparator's reset kick, while the controller's bridges open them 2.6 ns after it. The high plate's pedestal came out 2 mV short, and the model's codes at +-0.9 V were one LSB off the transistors'.
 Fix: the transfer run starts SAMPLE and the drivers 2.6 ns after each rising edge, the delay measured in the convert bench. Where a code still differs by one, the model's code position now lies within 0.03 LSB of the transistors' code.
+
+## Routed controller hid two faults from the flow bench
+
+Cause: the first routed controller with registered outputs had 14 unannotated drivers, the floating outputs of the clock tree's dummy loads, and its clock root drove 16 buffers against a fanout limit of 8. The flow bench of the time read neither, which is review finding S6.
+Fix: the clock tree is built without dummy loads and with 50 um buffer spacing (100 um still failed). The flow bench now fails on unannotated drivers and on any OpenSTA warning, and prints antenna, slew, capacitance and fanout violations.
+
+## Bridged edges in the cosim test came out 0.25 ns late
+
+Cause: an XSPICE adc_bridge sees a crossing only at a time point, and the test deck took 0.5 ns steps across 1 ns clock edges.
+Fix: the test deck's clock has 1 ps edges, and the bridged edges now land within 2 ps of the flow's arrivals. In the convert bench the step across a CLK edge bounds the same error.
+
+## Controller bench missed 5310 codes after the lift
+
+Cause: the bench's converter model gave the pieces errors of 3% to 20%, and with them the lift shifts the held differential by -27 mV in state 0 and +37 mV in state 1, which the Python model did not yet have.
+Fix: the model takes the lift as a move from the track pattern to the start pattern right after sampling. The bench has had no miss since.
+
+## A longer output device leaks more
+
+Cause: the plan's alternative to the lift was a longer output device with its gate at VSS. In this kit's model a longer sg13_lv_nmos leaks more at Vgs near zero, not less: at ff, 105 C, with 1.29 V across it, 16 um at 0.13, 0.2, 0.3 and 0.5 um carry 38, 104, 176 and 216 nA, against 0.13 nA at 0.13 um with Vgs = -0.25 V.
+Fix: the held plates are lifted by the MSB set's VREF half once the switch gates are down.
+
+## Benches broken by the comparator's enable port
+
+Cause: every bench still placed the comparator with its old port list, and ngspice stopped with "Too few parameters for subcircuit type strongarm".
+Fix: each bench drives ENABLE, through a resistor, high only where the converter would.
+
+## Comparator kick in the settle bench
+
+Cause: with the comparator clocked as in the converter, cycle 5's evaluation kicks the differential plate by 6.8 mV (3.5 LSB) at ss_cold, and the kick goes back only at reset, so the settled value was read wrong.
+Fix: the settle bench takes the final value in the reset half of cycle 6, searches the band crossing only up to the comparator's edge, and fails if the plate is outside the band there.
+
+## Lifted plate in the sampling run
+
+Cause: with the planted driver fault the lifted plate was still rising 8.66 mV in the hold, so the sampling run failed its hold check and the fault was no longer caught through the settling residue.
+Fix: the sampling run does not lift. The lift is a DAC move whose gain the transfer run already holds.
+
+## Model's DNL missed the limit after the hold bench's new window
+
+Cause: the hold bench now measures from the moment the switch gates reach VSS, which takes in 1.2 to 1.6 mV of turn-off tail at ss_cold and about 2 mV at tt on both plates. The model added that level-dependent drift across the ten decisions on top of the transfer run's held level, which already holds it, and gave 0.509 LSB at tt (seed 87) against 0.5.
+Fix: the model takes only the drift after the lift, from just before decision 1 to the last decision, which the hold bench prints apart.
+
+## Hold drift from the sampling edge misses its row at ss_cold and ff_hot
+
+Cause: on the redesigned switch the plates still move 1.2 to 1.6 mV in the 3 ns between the gates reaching VSS and the lift at ss_cold, and the bench carries that rate across the lift's step by estimate. The row gives 0.308 LSB at ss_cold and 0.775 LSB at ff_hot against 0.25 LSB.
+Fix: none yet. The row is listed in `signoff/pending` with its figures. The switch's design attempts of this round were run on scratch decks outside the tree, and their records were not kept in the project.
