@@ -102,6 +102,11 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - minor
      - None. The model has no term for it, and it is listed (``sampling_memory``).
      - The transfer run's frame checks and the convert bench's first conversion.
+   * - S1
+     - The sampling switch holds its gate and a kicked node about 0.27 V below VSS through every hold, so nine thin-oxide devices hold about 1.59 V at ff_hot, above the 1.32 V supply maximum and the kit's 1.5 V.
+     - serious
+     - Open. A redesign that discharged the gate to VSS through a cascode, with the held plates lifted by the MSB set's VREF half, was built and run, but the lifted top plate near 1.2 V leaked 1.5 mV after decision 1 at ff_hot and the model's DNL reached 0.883 LSB there, so it is not in the converter (``doc/failures.md``).
+     - Not covered. ``device_stress`` and ``switch_stress`` are listed in ``signoff/pending``.
    * - S2
      - SAMPLE was NOR2 of two bits of a binary counter, and the driver words were decoded from it. On the 7 to 8 step SAMPLE could pulse for about 0.1 ns while the plates held the residue, and the MSB set could return to its start level for as long. Neither d_cosim nor STA shows such a pulse.
      - serious
@@ -126,4 +131,14 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - ``make typ`` in a fresh clone after ``bash scripts/setup.sh`` stopped at a missing ``build/layout/cdac_array.gds``, because typ, model, corners and mc depended only on the cosim build.
      - moderate
      - Each simulating target depends on the drawn array and the cosim build. ``scripts/setup.sh`` and the Makefile fall back to ``/opt/pdk`` and ``/opt/orfs/flow``, and the cosim build and its test write their own ngspice start-up file instead of reading ``$HOME/.spiceinit``.
-     - ``make typ`` in a fresh clone after ``bash scripts/setup.sh``, recorded in the README, and ``.ci/run`` with an empty HOME.
+     - ``make typ`` in a fresh clone after ``bash scripts/setup.sh``. It was not run in this round, and neither was ``.ci/run`` on a clean clone.
+   * - S4
+     - The hold-droop window starts 10 ns after the sampling edge, and at ff_hot up to 0.07 LSB of drift falls before it.
+     - moderate
+     - Open. A window from the gates' turn-off was tried with the redesigned switch and took in the turn-off tail (``doc/failures.md``).
+     - Not covered. ``hold_droop_window`` is listed in ``signoff/pending``.
+   * - B1
+     - With the gate discharged to VSS through a cascode whose source floats in track, the cascode holds 1.34 to 1.50 V at +1.0 V in.
+     - serious
+     - In the redesign a PMOS held the cascode's source at VDD through track. The redesign is not in the converter (S1).
+     - Not covered, since the landed switch has no such cascode. ``switch_stress`` is listed.

@@ -23,24 +23,35 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.57 | 0.43 | at most 2 LSB | transistors, extracted array | convert |
-| convert.power_uw, VDD only | 5.06 | 3.99 | 7.25 | at most 30 uW at tt | transistors, extracted array | convert |
-| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 1 | 0 | at most 1 LSB | model and transistors | convert |
-| convert.full_scale_vpp | 1.967 | 1.967 | 1.963 | 2 Vpp specified | transistors, extracted array | convert |
-| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.387 | 0.383 | 0.452 | at most 0.5 LSB | model | model |
-| model.sndr_db, -1 dBFS near 490 kHz, worst of 100 seeds | 57.83 | 57.91 | 57.59 | at least 56 dB (59 dB stretch) | model | model |
-| model.sfdr_db, the same tone | 62.19 | 62.11 | 62.09 | 72 dB stretch | model | model |
-| comparator_noise.vn_rms_mv, estimate from .noise | 0.153 | 0.113 | 0.198 | at most 0.5 mV rms | schematic | others |
-| comparator_offset.vos_mv, sigma of 30 seeds | 2.99 | 2.92 | 3.15 | at most 6 mV | schematic | others |
-| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move | | 4.33 | | at most 35 ns at ss_cold | extracted array | others |
-| hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array | others |
-| controller_bench.failures | 0 | | | 0 | logic simulation | others |
-| controller_reset.unknown_outputs | 0 | | | 0 | Icarus | others |
-| controller_flow.route_violations | 0 | | | 0 | stock OpenROAD flow | others |
-| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.485, 0.204 | | | at least 0 | stock OpenROAD flow | others |
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.57 | 0.43 | at most 2 LSB | transistors, extracted array | final |
+| convert.power_uw, VDD only | 3.77 | 3.05 | 5.25 | at most 30 uW at tt | transistors, extracted array | final |
+| convert.vref_uw, the reference | 3.76 | 3.92 | 3.72 | none | transistors, extracted array | final |
+| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 1 | 0 | at most 1 LSB | model and transistors | final |
+| convert.full_scale_vpp | 1.967 | 1.967 | 1.963 | 2 Vpp specified | transistors, extracted array | final |
+| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.403 | 0.400 | 0.436 | at most 0.5 LSB | model | final |
+| model.sndr_db, -1 dBFS near 490 kHz, worst of 100 seeds | 57.89 | 57.95 | 57.59 | at least 56 dB (59 dB stretch) | model | final |
+| model.sfdr_db, the same tone | 62.07 | 62.16 | 62.12 | 72 dB stretch | model | final |
+| comparator_noise.vn_rms_mv, estimate from .noise | 0.153 | 0.113 | 0.198 | at most 0.5 mV rms | schematic | final |
+| comparator_offset.vos_mv, sigma of 30 seeds, each decision after an opposite 250 mV one | 2.99 | 2.87 | 3.20 | at most 6 mV | schematic | final |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | | 4.12 | | at most 35 ns at ss_cold | extracted array | final |
+| hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array | final |
+| controller_bench.failures | 0 | | | 0 | logic simulation | final |
+| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | final |
+| controller_flow.route_violations, antenna, slew, capacitance and fanout violations, unregistered_outputs | 0 each | | | 0 | stock OpenROAD flow | final |
+| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.501, 0.208 | | | at least 0 | stock OpenROAD flow | final |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The runs are `signoff sim signoff/hagstone_sar.toml convert -j 3` (convert), `make model` (model) and `signoff sim signoff/hagstone_sar.toml comparator_noise comparator_offset dac_settle hold_droop controller_bench controller_reset controller_flow -j 6` (others), all of 2026-12-24 on the work tree, each with the circuits of the last commit. The convert bench ran beside `make model` on the same machine. The clean-clone run of `.ci/run` of 2026-12-24 gave every figure of this table again, and both configurations ended in SIGNOFF PASS with all four planted faults caught.
+The run "final" is `signoff sim signoff/hagstone_sar.toml convert model hold_droop dac_settle comparator_noise comparator_offset controller_bench controller_reset controller_flow -j 8` of 2026-12-24 on the work tree of the last commit's circuits. The cdac_array row comes from the clean-clone CI of 2026-12-24 before this round, whose array is unchanged. A whole `.ci/run` was not run on a clean clone after this round's changes.
+
+The registered controller, the gated comparator and the flow's delays in the bridges took the VDD power down by a quarter. The same bench before the change, on the circuits of the previous release with the reference's current added to it, gave these figures.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| convert.power_uw before, every comparator firing | 5.06 | 3.99 | 7.25 |
+| convert.power_uw after, cycles 4 to 13 only | 3.77 | 3.05 | 5.25 |
+| convert.vref_uw before | 3.62 | 3.82 | 3.58 |
+| convert.vref_uw after | 3.76 | 3.92 | 3.72 |
+
 
 Every binding row is met at every corner. The model's stretch rows are missed: SNDR is 57.6 dB at the worst of 100 seeds against 59 dB, and SFDR 62.1 dB against 72 dB, with the largest spur at fs/2, where the offset between the two swap states lands. These and every other open item stand in `signoff/pending`, and `make check` prints that list at its end.
 
@@ -73,7 +84,7 @@ With no mismatch at all, the extracted wiring leaves -0.24 LSB of DNL at the wei
 
 | check | what it does | figure |
 |---|---|---|
-| `benches/controller_bench.py` | a SystemVerilog bench in Icarus around a converter model with a different error of 3% to 20% on each of the 64 pieces, holding 400 codes in both swap states to the Python model's, DRVP and DRVN to `hagstone.model.driver_words()` in every bit cycle and to the track pattern in every track cycle, SAMPLE, COMPARE, VALID and SWAP in every cycle, and resets in every cycle of both states | `controller_bench.failures` |
+| `benches/controller_bench.py` | a SystemVerilog bench in Icarus around a converter model with a different error of 3% to 20% on each of the 64 pieces, holding 400 codes in both swap states to the Python model's, DRVP and DRVN to `hagstone.model.driver_words()` in every bit cycle and to the start pattern in every track cycle, SAMPLE, COMPARE, VALID and SWAP in every cycle, and resets in every cycle of both states | `controller_bench.failures` |
 | `benches/controller_reset.py` | an Icarus test that drives COMP with unknowns, counts every output bit left unknown during and after reset, and every bit that differs from the hold state while reset is held | `controller_reset.unknown_outputs`, `hold_state_misses` |
 | `benches/controller_flow.py` | the kit's stock OpenROAD flow with `flow/controller/`, timed one corner at a time on the routed block with a 5% derate | `controller_flow.route_violations`, `slack_slow_ns`, `slack_fast_ns`, `antenna_violations`, `slew_violations`, `capacitance_violations`, `fanout_violations`, `unregistered_outputs` |
 
@@ -94,17 +105,15 @@ One conversion takes 16 clock periods of 62.5 ns, counted from the rising edge t
 
 | cycles | phase | what happens |
 |---|---|---|
-| 0 to 3 | track | SAMPLE high, top plates follow VIP and VIN, bottom plates in the track pattern |
-| 4 | bit 1 | the rising edge opens the switches and raises COMPARE, the core lifts both plates, the comparator fires while CLK is low |
+| 0 to 3 | track | SAMPLE high, top plates follow VIP and VIN |
+| 4 | bit 1 | the rising edge opens the switches and raises COMPARE, the comparator fires while CLK is low |
 | 5 to 13 | bits 2 to 10 | the rising edge registers the last decision and moves one capacitor |
 | 14 | output | decision 10 registered, CODE and SWAP valid with VALID, COMPARE low |
-| 15 | rotate | swap state toggled, bottom plates to the next state's track pattern |
+| 15 | rotate | swap state toggled, bottom plates to the next state's start pattern |
 
 Every output of the controller leaves it from a flip-flop, so no decode of its cycle counter reaches a switch or a driver. The comparator evaluates only while CLK is low and COMPARE is high, in cycles 4 to 13. Through track, output, rotation and reset it sits in reset, so the sampling edge meets no reset kick.
 
-The track pattern is the start pattern with the MSB set's VREF half at VSS (the a halves and u of the copy set in swap state 0, the b halves and d of the lower set in state 1). The controller raises that half with the sampling edge, and the core passes the rise to those pieces only once the switch gates are below the held plates, about 2 to 3 ns later. Both plates then step up by about a quarter of VREF, which moves no code, so a plate sampled at 0 V holds near 0.25 V and the comparator works at a common mode of about 0.75 V.
-
-Reset is synchronous and holds the controller in cycle 15 with SAMPLE and COMPARE low, swap state 0 and state 0's track pattern, so the boost capacitors charge during reset. Release reset at least one conversion after the supply has settled.
+Reset is synchronous and holds the controller in cycle 15 with SAMPLE and COMPARE low, swap state 0 and state 0's start pattern, so the boost capacitors charge during reset. Release reset at least one conversion after the supply has settled.
 
 ## Ports
 
@@ -125,13 +134,9 @@ The converter has no feedback amplifier and no bias circuit, so no stability or 
 
 ## Sampling switch in hold
 
-Each switch samples through two NMOS devices in series on one bootstrapped gate. In hold the gate discharges to VSS through a cascode whose gate sits at VDD, with a poly resistor above it, and a PMOS holds the cascode's source at VDD through track, so no node of the switch goes below VSS. The boost capacitor (0.87 pF) recharges to VDD in hold. The middle node sits a threshold below VDD in hold.
+Each switch samples through two NMOS devices in series on one bootstrapped gate. In hold the middle node is pulled to VDD, and the gate is discharged onto a local node that a 110 fF capacitor kicks about 0.25 V below VSS once the gate is down. Both devices then hold at a negative gate voltage, so a plate sampled near VSS does not leak away at ff_hot. The row `hold_droop` of `signoff/hagstone_sar.toml` holds a plate sampled at 0.03 V for 9.5 periods with its input swinging across the range, and limits its drift to 0.25 LSB at every corner. Its window still starts 10 ns after the sampling edge, with the comparator held in reset.
 
-With its gate at VSS, an output device beside a plate held near 0 V would leak 38 nA at ff_hot (16 um by 0.13 um, a run of the kit's model at 105 C), and a longer device leaks more in this kit, not less (104 nA at 0.2 um, 216 nA at 0.5 um). The core therefore lifts the held plates. The drivers of the 16 lift-capable pieces a side (`design/lift_driver.spice`) take their control through an AND with a delayed hold signal (`design/lift_delay.spice`), so the MSB set's VREF half rises only once both switch gates are down, 1.2 to 2.9 ns after them. Both plates step up by about 246 mV, and a plate sampled at 0.03 V then holds near 0.27 V, where the output device sits at a Vgs of about -0.27 V.
-
-The row `hold_droop` of `signoff/hagstone_sar.toml` holds a P plate sampled at 0.03 V in the whole core, with the lift and the comparator clocked as in the converter, and measures its drift from the moment both gates reach VSS to the last decision. The drift across the lift's own step is an estimate at the rate measured before it. In `signoff sim` of 2026-12-24 it gave 0.067 LSB at tt, 0.308 LSB at ss_cold and 0.775 LSB at ff_hot against 0.25 LSB. At ss_cold the plates move 1.2 to 1.6 mV in the 3 ns before the lift and by less than 0.03 mV from decision 1 to the last decision, so the miss comes from the switch's turn-off tail, which the bench's window takes in. The miss is listed in `signoff/pending`. The model takes only the drift after decision 1, since the transfer run reads the held level just before decision 1 and so already holds the turn-off and the lift.
-
-The stress bench `switch_stress`, which is to hold every device of the switch to 1.32 V for anything that lasts 1 ns and to 1.5 V at any instant, is not finished, and the switch's Ron, tone distortion and crossings are not run on this switch. All three are listed in `signoff/pending`. The landed switch, which held its gate 0.27 V below VSS, put up to 1.60 V across one pair of terminals at ff_hot.
+The kicked node puts up to 1.60 V across some device terminals at ff_hot, above the 1.32 V that the devices may hold. A redesign within those ratings was built and run in this round but is not in the converter, and `signoff/pending` lists it (`device_stress`). It discharged the gate to VSS through a cascode and lifted the held plates by the MSB set's VREF half once the switch gates were down, as the plan proposes. The lift lets the highest plate reach about 1.2 V, and at ff_hot that plate then fell by about 1.5 mV between decision 1 and the last decision, with the redesigned switch and with this one alike. The model's DNL row then reached 0.883 LSB at ff_hot against 0.5 (`doc/failures.md`). A plain discharge to VSS without the lift leaks too much, because a 16 um by 0.13 um output device at Vgs = 0 carries 38 nA at ff_hot, and a longer device leaks more in this kit, not less (104 nA at 0.2 um, 216 nA at 0.5 um).
 
 ## Drawn unit array
 
@@ -247,12 +252,12 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its eight block runs one after another. In the clean-clone run of `.ci/run` of 2026-12-24, on an 8-core machine where signoff ran both benches at the three corners side by side, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its transfer run, and beside it the settle, hold, sampled-error and unit runs, each one ngspice process. In run "final", with nine benches side by side on an 8-core machine, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
 
 | corner | convert, ngspice | convert, model's block runs | model bench |
 |---|---|---|---|
-| tt | 365 s | 229 s | 492 s |
-| ss_cold | 330 s | 212 s | 444 s |
-| ff_hot | 381 s | 240 s | 463 s |
+| tt | 505 s | 223 s | 774 s |
+| ss_cold | 470 s | 231 s | 722 s |
+| ff_hot | 543 s | 231 s | 745 s |
 
-The convert bench misses its budget, which is listed in `signoff/pending`. That run of `.ci/run` took 28 min 6 s of wall time against the aim of 30 minutes, of which the planted faults took 851 s, most of it the driver fault's rerun of the model bench at every corner. Its figures equal those of the results table, and both configurations ended in SIGNOFF PASS. A machine with fewer cores runs fewer simulations at once and takes longer, which was not measured.
+The convert bench takes more CPU than before, since the bridges now carry the flow's sharp edges of 0.1 to 0.2 ns. It misses its budget, which is listed in `signoff/pending`. The last clean-clone `.ci/run` before this round took 28 min 6 s of wall time. No clean-clone run of `.ci/run` was made after this round's changes, so its wall time and CPU-minutes against the 30 minutes and 110 CPU-minutes are not measured, and a machine with fewer cores was not tried either.

@@ -191,12 +191,12 @@ Fix: the test deck's clock has 1 ps edges, and the bridged edges now land within
 ## Controller bench missed 5310 codes after the lift
 
 Cause: the bench's converter model gave the pieces errors of 3% to 20%, and with them the lift shifts the held differential by -27 mV in state 0 and +37 mV in state 1, which the Python model did not yet have.
-Fix: the model takes the lift as a move from the track pattern to the start pattern right after sampling. The bench has had no miss since.
+Fix: the model took the lift as a move from the track pattern to the start pattern right after sampling, and the bench had no miss since. With the lift backed out the track pattern is the start pattern, and the model's lift term is zero.
 
 ## A longer output device leaks more
 
 Cause: the plan's alternative to the lift was a longer output device with its gate at VSS. In this kit's model a longer sg13_lv_nmos leaks more at Vgs near zero, not less: at ff, 105 C, with 1.29 V across it, 16 um at 0.13, 0.2, 0.3 and 0.5 um carry 38, 104, 176 and 216 nA, against 0.13 nA at 0.13 um with Vgs = -0.25 V.
-Fix: the held plates are lifted by the MSB set's VREF half once the switch gates are down.
+Fix: the held plates were lifted by the MSB set's VREF half once the switch gates were down, which failed at ff_hot in its turn (below).
 
 ## Benches broken by the comparator's enable port
 
@@ -211,14 +211,14 @@ Fix: the settle bench takes the final value in the reset half of cycle 6, search
 ## Lifted plate in the sampling run
 
 Cause: with the planted driver fault the lifted plate was still rising 8.66 mV in the hold, so the sampling run failed its hold check and the fault was no longer caught through the settling residue.
-Fix: the sampling run does not lift. The lift is a DAC move whose gain the transfer run already holds.
+Fix: the sampling run did not lift, since the lift is a DAC move whose gain the transfer run already holds. The lift is no longer in the converter.
 
-## Model's DNL missed the limit after the hold bench's new window
+## Lifted plates leaked at ff_hot
 
-Cause: the hold bench now measures from the moment the switch gates reach VSS, which takes in 1.2 to 1.6 mV of turn-off tail at ss_cold and about 2 mV at tt on both plates. The model added that level-dependent drift across the ten decisions on top of the transfer run's held level, which already holds it, and gave 0.509 LSB at tt (seed 87) against 0.5.
-Fix: the model takes only the drift after the lift, from just before decision 1 to the last decision, which the hold bench prints apart.
+Cause: the redesigned switch discharged its gate to VSS through a cascode, and the core lifted the held plates by the MSB set's VREF half once the gates were down, about 246 mV. The highest plate then sat near 1.2 V, and at ff_hot it fell by about 1.5 mV between decision 1 and the last decision, with the redesigned switch and with the landed one alike, while a plate at 0.96 V without the lift had moved 0.02 mV. The model's DNL at ff_hot reached 0.883 LSB against the limit of 0.5 (signoff sim model of 2026-12-24), and 0.459 LSB at tt. The leak path at 1.2 V was not found in the time of this round.
+Fix: none yet. The redesign and the lift are not in the converter, which keeps the landed switch, and `device_stress` stays listed.
 
-## Hold drift from the sampling edge misses its row at ss_cold and ff_hot
+## Hold window from the gates' turn-off took in the turn-off tail
 
-Cause: on the redesigned switch the plates still move 1.2 to 1.6 mV in the 3 ns between the gates reaching VSS and the lift at ss_cold, and the bench carries that rate across the lift's step by estimate. The row gives 0.308 LSB at ss_cold and 0.775 LSB at ff_hot against 0.25 LSB.
-Fix: none yet. The row is listed in `signoff/pending` with its figures. The switch's design attempts of this round were run on scratch decks outside the tree, and their records were not kept in the project.
+Cause: a hold bench that measured from the moment both gates reached VSS saw the plates move 1.2 to 1.6 mV in the 3 ns before the lift at ss_cold, the tail of the switch's turn-off, and carried that rate across the lift by estimate. It gave 0.308 LSB at ss_cold and 0.775 LSB at ff_hot against 0.25, although the plates moved less than 0.03 mV from decision 1 to the last decision at ss_cold. The model had also taken that whole movement as drift, on top of the transfer run's held level, which already holds it.
+Fix: none yet. The bench went with the redesign, and `hold_droop_window` is listed.
