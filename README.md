@@ -41,7 +41,7 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 | controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.501, 0.208 | | | at least 0 | stock OpenROAD flow | final |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The run "final" is `signoff sim signoff/hagstone_sar.toml convert model hold_droop dac_settle comparator_noise comparator_offset controller_bench controller_reset controller_flow -j 8` of 2026-12-24 on the work tree of the last commit's circuits. The cdac_array row comes from the clean-clone CI of 2026-12-24 before this round, whose array is unchanged. A whole `.ci/run` was not run on a clean clone after this round's changes.
+The run "final" is `signoff sim signoff/hagstone_sar.toml convert model hold_droop dac_settle comparator_noise comparator_offset controller_bench controller_reset controller_flow -j 8` of 2026-12-24 on the work tree of the last commit's circuits. The cdac_array row comes from the clean-clone CI of 2026-12-24 before this round, whose array is unchanged. A whole `.ci/run` was not run on a clean clone after this round's changes. Run "final" bridged the controller with delays read from a routing of the controller before its last change, which removed a track-phase decode; `benches/controller_delays.toml` was then written again from run "final"'s own routing, and its arrivals moved by at most 31 ps.
 
 The registered controller, the gated comparator and the flow's delays in the bridges took the VDD power down by a quarter. The same bench before the change, on the circuits of the previous release with the reference's current added to it, gave these figures.
 
