@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - ``make typ`` in a fresh clone after ``bash scripts/setup.sh`` stopped at a missing ``build/layout/cdac_array.gds``, because typ, model, corners and mc depended only on the cosim build.
      - moderate
      - Each simulating target depends on the drawn array and the cosim build. ``scripts/setup.sh`` and the Makefile fall back to ``/opt/pdk`` and ``/opt/orfs/flow``, and the cosim build and its test write their own ngspice start-up file instead of reading ``$HOME/.spiceinit``.
-     - ``make typ`` in a fresh clone after ``bash scripts/setup.sh``. It was not run in this round, and neither was ``.ci/run`` on a clean clone.
+     - ``make typ`` in a fresh clone of 2026-12-24 after ``bash scripts/setup.sh`` with an empty environment and HOME: it built the controller, drew the array and converted the ten levels. ``.ci/run`` on a clean clone was not run in this round.
    * - S4
      - The hold-droop window starts 10 ns after the sampling edge, and at ff_hot up to 0.07 LSB of drift falls before it.
      - moderate
