@@ -66,8 +66,8 @@ mc: $(COSIM) $(ARRAY)
 
 # Run each block's shortest bench at the corner crossings
 crossings: $(COSIM) $(ARRAY)
-	signoff sim benches/crossings.toml hold_droop comparator_noise dac_settle -j 8 --out build/signoff/crossings \
-	    --corner ff_hot_low,ss_hot_high,ff_hot_passive_wcs,ss_cold_passive_bcs
+	signoff sim benches/crossings.toml hold_droop switch_stress comparator_noise dac_settle -j 8 --out build/signoff/crossings \
+	    --corner ff_hot_low,ss_hot_high,ff_hot_passive_wcs,ss_cold_passive_bcs,ff_cold_high
 
 # Read the routed controller's clock-to-output delays for the bridges
 delays:

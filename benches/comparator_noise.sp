@@ -11,8 +11,9 @@ Comparator input-referred noise
 .option method=gear reltol=1e-4
 
 * Hold the inputs at the converter's common mode
-* The plates hold the input common mode through the conversion, since every move is differential.
-.param common = {vcm}
+* The lift raises both plates by about 0.11 V once the switch gates are down (64 of 512 units,
+* with the top plate's parasitics), and every move after it is differential.
+.param common = {vcm + 0.11}
 
 * Supplies
 VDD vdd 0 {vdd}

@@ -20,6 +20,7 @@ from hagstone.model import (  # noqa: E402
     code_decisions,
     convert,
     driver_words,
+    start_levels,
     track_levels,
 )
 
@@ -130,6 +131,11 @@ def cycle_words(code, state):
     return words
 
 
+def lift_mask():
+    """Pieces that the core holds at VSS in track, in either swap state."""
+    return word(start_levels(0) & ~track_levels(0)) | word(start_levels(1) & ~track_levels(1))
+
+
 def write_stimulus(path, parameters, vin, codes, main_lines):
     """The file that the SystemVerilog bench reads, line for line."""
     if vin.size > MAX_LINES:
@@ -138,7 +144,7 @@ def write_stimulus(path, parameters, vin, codes, main_lines):
             "// vref, parasitic_p and parasitic_n",
             f"{parameters.vref:.17e} {parameters.parasitic_p:.17e} {parameters.parasitic_n:.17e}",
             "// track words of swap states 0 and 1",
-            f"{word(track_levels(0)):08x} {word(track_levels(1)):08x}",
+            f"{word(start_levels(0)):08x} {word(start_levels(1)):08x}",
             "// piece capacitances of P and N, piece 0 first"]
     text += [f"{p:.17e} {n:.17e}" for p, n in zip(parameters.piece_p, parameters.piece_n)]
     text += ["// main lines, resets and lines", f"{main_lines} {RESETS} {vin.size}",
@@ -270,7 +276,7 @@ def main():
         say(f"wrote {main_vin.size} main conversions and {SPARE_LINES} spare inputs for {RESETS} resets "
             f"to {stimulus.name}")
 
-        output = run_icarus(NAME, SOURCES, folder, [f"+stimulus={stimulus}"])
+        output = run_icarus(NAME, SOURCES, folder, [f"+stimulus={stimulus}", f"+lift_mask={lift_mask():08x}"])
         result = parse(output, main_vin.size, RESETS)
     except BenchError as error:
         raise SystemExit(f"{NAME}: {error}") from None

@@ -25,14 +25,18 @@ module converter_model (
   logic        held_valid = 1'b0;
   real         plate_p, plate_n;
 
+  // Hold the lift pieces at VSS in track, as the core's gated drivers do
+  logic [31:0] lift_mask = 32'h0;
+  initial void'($value$plusargs("lift_mask=%h", lift_mask));
+
   // Record input and drivers while tracking
   // This runs before the edge's own updates, so the last record is the one just before the switches open.
-  // The drivers then hold the track pattern, so the lift counts as a move after sampling.
+  // The plates were sampled with the lift pieces low, so their rise counts as a move after sampling.
   always @(posedge CLK) begin
     if (SAMPLE === 1'b1) begin
       held_vin   = vin;
-      held_p     = DRVP;
-      held_n     = DRVN;
+      held_p     = DRVP & ~lift_mask;
+      held_n     = DRVN & ~lift_mask;
       held_valid = 1'b1;
     end
   end

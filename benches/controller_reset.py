@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.controller_bench import BenchError, classify_lines, run_icarus, word  # noqa: E402
-from hagstone.model import track_levels  # noqa: E402
+from hagstone.model import start_levels  # noqa: E402
 
 NAME = "controller_reset"
 SOURCES = [ROOT / "benches" / "controller_reset.sv", ROOT / "rtl" / "sar_controller.sv"]
@@ -66,8 +66,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        # Hold the reset state to the model's track pattern of swap state 0
-        hold_word = word(track_levels(0))
+        # Hold the reset state to swap state 0's start pattern
+        hold_word = word(start_levels(0))
         say(f"hold state in reset: SAMPLE, COMPARE, VALID, SWAP and CODE low, DRVP and DRVN {hold_word:08x}")
         output = run_icarus(NAME, SOURCES, folder, [f"+hold_word={hold_word:08x}"])
         result = parse(output)

@@ -11,6 +11,8 @@ DAC top-plate settling after the weight-256 move
 .include ../design/sar_core.spice
 .include ../design/bootstrap_switch.spice
 .include ../design/ref_driver.spice
+.include ../design/lift_delay.spice
+.include ../design/lift_driver.spice
 .include ../design/strongarm.spice
 .include ../design/sr_latch.spice
 .include ../design/vref_decap.spice

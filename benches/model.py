@@ -46,6 +46,11 @@ def main():
             print(f"model: {key} {value}", flush=True)
     print("model: comparator noise is a .noise estimate, since ngspice's devices are silent in transient", flush=True)
 
+    # Take the switch's third harmonic on a full-scale tone
+    harmonic = model.sampled_harmonic_dbc(parameters, 3)
+    print(f"model: sampled error of a full-scale {model.TONE_CYCLES_SHORT / model.TONE_SAMPLES_SHORT:.4f} MHz tone,"
+          f" third harmonic {harmonic:.2f} dBc, read at the lift instant", flush=True)
+
     # Count codes with rotation, and without for the record
     try:
         dnl = model.dnl_by_seed(parameters, SEEDS, rotation=True)
@@ -78,6 +83,7 @@ def main():
         "sndr_db": sndr.round(3).tolist(),
         "sfdr_db": sfdr.round(3).tolist(),
         "tone_seed": tone_seed,
+        "sampled_h3_dbc": harmonic,
         "tone_codes": tone_codes[tone_seed].tolist(),
         "cpu_s": time.process_time() - started,
     }
@@ -89,6 +95,7 @@ def main():
     print(f"dnl_worst_lsb = {worst_dnl.max():.4f}")
     print(f"sndr_db = {sndr.min():.3f}")
     print(f"sfdr_db = {sfdr.min():.3f}")
+    print(f"sampled_h3_dbc = {harmonic:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

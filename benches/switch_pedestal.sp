@@ -14,7 +14,7 @@ RIN2 in2_src in2 50
 XSW0 vdd 0 sample in0 out0 bootstrap_switch
 XSW1 vdd 0 sample in1 out1 bootstrap_switch
 XSW2 vdd 0 sample in2 out2 bootstrap_switch
-XC0 out0 0 cap_cmim w=35.5u l=35.5u    $ 1.9 fF typical, one side of the array
+XC0 out0 0 cap_cmim w=35.5u l=35.5u    $ 1.9 pF typical, one side of the array
 XC1 out1 0 cap_cmim w=35.5u l=35.5u
 XC2 out2 0 cap_cmim w=35.5u l=35.5u
 
@@ -25,13 +25,15 @@ XC2 out2 0 cap_cmim w=35.5u l=35.5u
 .control
 run
 
-* Read each plate at the first decision, half a period after the edge
+* Read each plate 4 ns after the edge, where the core has lifted it
+* The gates are at VSS 0.65 ns after the edge at ss_cold. Without the lift a plate near VSS
+* leaks through the output device at ff_hot, so a later read would count that leak too.
 let p0 = 99
 let p1 = 99
 let p2 = 99
-meas tran p0 find v(out0) at=331.25n
-meas tran p1 find v(out1) at=331.25n
-meas tran p2 find v(out2) at=331.25n
+meas tran p0 find v(out0) at=304n
+meas tran p1 find v(out1) at=304n
+meas tran p2 find v(out2) at=304n
 if p0 > 90 or p1 > 90 or p2 > 90
   echo switch_pedestal: a measure failed
   quit 1

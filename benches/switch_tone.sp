@@ -12,27 +12,53 @@ VSAMPLE sample 0 PULSE(0 {vdd} 50n 1n 1n 249n 1u)
 VIN in_src 0 SIN(0.5 0.5 490k 0 0 37.0)
 RIN in_src in 50
 XSW vdd 0 sample in out bootstrap_switch
-XC out 0 cap_cmim w=35.5u l=35.5u    $ 1.9 fF typical, one side of the array
+
+* Lift the plate once the gate is down, as the core does
+* The plate is one side of the array, 1.9 pF typical, with its 64-unit lift piece apart. Three
+* more drivers with their pieces load LIFT as the core's four do.
+VREF vref 0 PWL(0 0 10n {vref})
+XLIFT vdd 0 sample lift lift_delay
+XDRIVE vdd vref 0 vdd lift bot lift_driver
+XPIECE out bot cap_cmim w=12.4u l=12.4u    $ 231 fF, 64 units
+XC out 0 cap_cmim w=33.4u l=33.4u          $ 1.67 pF, the rest of the side
+XDRIVE1 vdd vref 0 0 lift bot1 lift_driver
+XDRIVE2 vdd vref 0 0 lift bot2 lift_driver
+XDRIVE3 vdd vref 0 0 lift bot3 lift_driver
+XPIECE1 bot1 0 cap_cmim w=12.4u l=12.4u
+XPIECE2 bot2 0 cap_cmim w=12.4u l=12.4u
+XPIECE3 bot3 0 cap_cmim w=12.4u l=12.4u
 
 .option method=gear reltol=1e-4
 .tran 0.2n 100.6u
-.save v(in_src) v(out)
+.save v(in_src) v(out) v(lift)
 
 .control
 run
 
-* Read each sample at the first and the last decision
+* Read each sample at the lift instant and at the last decision
+* The sampled error ends 0.5 ns before LIFT crosses mid-supply, once the gate is at VSS and
+* before the plate starts to move. The lift is a DAC move, and the plate's junctions bend it
+* with level, which the transfer run already holds. A read on the moving plate scatters with
+* the time step.
+let half = vecmax(v(lift)) / 2
 let level = vector(100)
 let first = vector(100)
 let last = vector(100)
 let k = 0
 while k < 100
   let tk = 300.5n + k * 1u
-  let t1 = tk + 31.25n
+  let t0 = tk + 20n
   let t2 = tk + 593.75n
   let a = 99
   let b = 99
   let c = 99
+  let t1 = 99
+  meas tran t1 when v(lift)=$&half rise=1 from=$&tk to=$&t0
+  if t1 > 90
+    echo switch_tone: LIFT did not rise after sample $&k
+    quit 1
+  end
+  let t1 = t1 - 0.5n
   meas tran a find v(in_src) at=$&tk
   meas tran b find v(out) at=$&t1
   meas tran c find v(out) at=$&t2
@@ -79,14 +105,23 @@ while m < 51
   let e1 = y1[m] * 1e3
   let e2 = y2[m] * 1e3
   let r2 = rest2[m] * 1e3
-  echo level $&lx V error $&e1 mV at the first decision, $&e2 mV at the last, $&r2 mV off the line
+  echo level $&lx V error $&e1 mV at the lift, $&e2 mV at the last, $&r2 mV off the line
   let m = m + 1
 end
+* Take the third harmonic of the plate at the lift instant
+* The tone is 49 cycles in 100 samples, so its third harmonic lands in bin 47.
+let index = vector(100)
+let fc = mean(first * cos(2 * pi * 49 * index / 100)) + mean(level * cos(2 * pi * 49 * index / 100))
+let fs = mean(first * sin(2 * pi * 49 * index / 100)) + mean(level * sin(2 * pi * 49 * index / 100))
+let hc = mean(first * cos(2 * pi * 47 * index / 100)) + mean(level * cos(2 * pi * 47 * index / 100))
+let hs = mean(first * sin(2 * pi * 47 * index / 100)) + mean(level * sin(2 * pi * 47 * index / 100))
+let third = 20 * log10(sqrt(hc * hc + hs * hs) / sqrt(fc * fc + fs * fs))
 let gain1 = slope1 * 1e3
 let gain2 = slope2 * 1e3
-echo gain error $&gain1 mV/V at the first decision, $&gain2 mV/V at the last
-echo tone_error_first_mv = $&worst1
+echo gain error $&gain1 mV/V at the lift, $&gain2 mV/V at the last
+echo tone_error_lift_mv = $&worst1
 echo tone_error_last_mv = $&worst2
+echo tone_third_dbc = $&third
 .endc
 
 .end

@@ -8,61 +8,74 @@ XMN1 CKB SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP2 CK CKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMN2 CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* Delay the clock for the bottom plate and middle node
-* CKD must fall only after the switch gate has gone, or the middle-node pull-up injects charge
-* into OUT through the output device while it is still on. XMN4 and its load set about 1 ns.
+* Delay the clock
+* CKI rises two gates after the sampling edge and falls late at the start of track, and CKD
+* follows it one gate later with a slow fall.
 XMP3 CKI CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMN3 CKI CK VSS VSS sg13_lv_nmos w=0.15u l=0.5u   $ slow fall, XMNDIS holds the bottom plate while the gate charges
-XMP4 CKD CKI VDD VDD sg13_lv_pmos w=0.5u l=0.13u     $ fast rise, pull-up off before the gate rises
-XMN4 CKD CKI VSS VSS sg13_lv_nmos w=0.15u l=1u       $ slow fall, about 1 ns after CKB
-XCD CKD VSS cap_cmim w=3u l=3u                        $ delay load, 14 fF
+XMN3 CKI CK VSS VSS sg13_lv_nmos w=0.15u l=0.5u   $ slow fall, holds the boost back at the start of track
+XMP4 CKD CKI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN4 CKD CKI VSS VSS sg13_lv_nmos w=0.15u l=1u     $ slow fall, the middle node rises about 1 ns after the gate is down
+XCD CKD VSS cap_cmim w=3u l=3u                      $ delay load, 14 fF
 
-* Release the negative rail after the gate has gone
-* H swings between VDD and NEG, so the holder sits at Vgs = 0 while NEG is below VSS.
-XMPDB CKDB CKD VDD VDD sg13_lv_pmos w=0.15u l=1u     $ slow rise, the gate is down before the holder lets go
-XMNDB CKDB CKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCDB CKDB VSS cap_cmim w=3u l=3u                      $ delay load, 14 fF
-XMPH H CKDB VDD VDD sg13_lv_pmos w=0.15u l=0.5u      $ weak, its off leakage lands on NEG
-XMNH H CKDB NEG VSS sg13_lv_nmos w=0.3u l=0.13u      $ low rail on NEG, keeps the holder off in hold
-XMNHOLD NEG H VSS VSS sg13_lv_nmos w=3u l=0.13u      $ third of the discharge stack, minimum length leaks least
+* Start the boost after the lift has dropped
+* BOOST is CK and CKD, so it falls with CK at the sampling edge and rises after CKD at the start
+* of track. By then the lift plate has reached VSS, and the plate's step at the start of track
+* no longer kicks a lift plate that is still at VREF above the rails.
+XMPBA BOOSTN CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMPBB BOOSTN CKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMNBA BOOSTN CKD BSTACK VSS sg13_lv_nmos w=0.3u l=0.13u   $ late input on top, so the stack node never floats below VSS when CK falls
+XMNBB BSTACK CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPB BOOST BOOSTN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMNB BOOST BOOSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* Kick NEG below VSS once the holder is off
-* KICK falls about a CKD delay after H, and rises two gates after H at the start of track.
-* The kick forward-biases the n+ junctions on NEG a little. With them, the gate current of the
-* discharge stack and XMPTOP's off current, NEG rises about 35 mV over the hold at ff_hot.
-XMPKD KD CKDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMNKD KD CKDB VSS VSS sg13_lv_nmos w=0.15u l=1u      $ slow fall, the holder is off before the kick
-XCKD KD VSS cap_cmim w=3u l=3u                        $ delay load, 14 fF
-XMPKB KICKB KD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMNKB KICKB KD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMPK KICK KICKB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMNK KICK KICKB VSS VSS sg13_lv_nmos w=1u l=0.13u      $ kick done within 10 ns of the edge at ss_cold
-XCK KICK NEG cap_cmim w=8.5u l=8.5u                   $ 110 fF kicks G and NEG about 0.23 V below VSS at ss_cold, 0.27 V at ff_hot
-XCN NEG VSS cap_cmim w=15u l=15u                      $ 340 fF holds NEG through the hold, and takes the gate charge with the holder
+* Discharge the bottom plate once the gate is going
+* DISX rises one gate after BOOST falls and falls slowly at the start of track, so the bottom
+* plate stays near VSS until the gate has charged.
+XMPDX DISX BOOST VDD VDD sg13_lv_pmos w=1u l=0.13u     $ fast rise, also the strong gate discharge below
+XMNDX DISX BOOST VSS VSS sg13_lv_nmos w=0.15u l=0.5u   $ slow fall, limits the bottom plate's undershoot at the start of track
+XMNDIS X DISX VSS VSS sg13_lv_nmos w=2u l=0.13u        $ bottom plate to VSS in hold
 
 * Charge the boost capacitor in hold
-* Discharge the bottom plate only after the gate has started to fall. With both at once the
-* input device shorts IN to VSS for a moment and the dip on IN is sampled.
-XMNDIS X CKI VSS VSS sg13_lv_nmos w=2u l=0.13u      $ bottom plate to VSS, two gates after the gate discharge
-XMPCHG VDD G Y Y sg13_lv_pmos w=2u l=0.13u          $ top plate to VDD, well on the boosted node, charges in 3 ns at ss_cold
-XCB Y X cap_cmim w=22u l=22u                          $ boost, 730 fF against about 75 fF on the gate node, makes up the charge the longer XMPTOP takes
+* Once the gate falls, XMPCHG also drains the top plate toward VDD, so the top plate follows
+* the gate down and no device sees VIN plus VDD while the bottom plate is still at the input.
+XMPCHG VDD G Y Y sg13_lv_pmos w=2u l=0.13u    $ top plate to VDD, well on the boosted node, charges within the hold at ss_cold
+XCB Y X cap_cmim w=16u l=16u                    $ boost, 390 fF, gate at VIN + 0.87 VDD so the cascode stays within 1.5 V with a pin at VDD
 
 * Place the boost capacitor across gate and input in track
-XMPTOP Y Z G Y sg13_lv_pmos w=4u l=0.4u             $ top plate to gate, Vgs held at -VDD by Z, long for less leakage onto NEG
-XMNIN IN G X VSS sg13_lv_nmos w=4u l=0.13u          $ bottom plate to input
-XMPZ Z CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u       $ Z at VDD in hold keeps XMPTOP off
-XMNZ0 Z CK X VSS sg13_lv_nmos w=0.5u l=0.13u        $ starts the boost
-XMNZ Z G X VSS sg13_lv_nmos w=0.5u l=0.13u          $ takes Z the whole way to the input, so XMPTOP sees no more than VDD
+XMPTOP Y Z G Y sg13_lv_pmos w=2u l=0.25u      $ top plate to gate, gate up in about 1 ns, so the plate lags it by no more than 1.32 V
+XMNIN IN G X VSS sg13_lv_nmos w=4u l=0.13u    $ bottom plate to input
+XMPZ Z BOOST VDD VDD sg13_lv_pmos w=1u l=0.13u        $ Z at VDD in hold keeps XMPTOP off, pulls Z up before the gate's fall drags it below VSS
+XMNZ0 Z BOOST X VSS sg13_lv_nmos w=0.3u l=0.5u        $ starts the boost, slowly
+XMNZ Z G X VSS sg13_lv_nmos w=0.3u l=0.5u             $ takes Z the whole way to the input, so XMPTOP sees no more than VDD
+XCZ Z VSS cap_cmim w=2.6u l=2.6u                      $ 10 fF, keeps Z within a few mV of the rails when the gate moves
 
-* Discharge the gate onto NEG in hold
-XMNGD1 G VDD NG VSS sg13_lv_nmos w=3u l=0.13u      $ cascode, keeps the boosted gate off XMNGD2's drain, 3u so the stack of three discharges as fast as two of 2u
-XMNGD2 NG CKB NEG VSS sg13_lv_nmos w=3u l=0.13u     $ stays on in hold and carries the kick to the gate
+* Discharge the gate to VSS through a cascode
+* Discharge in two steps. A weak device takes the gate down while the cascode's source is still
+* near VDD less a threshold, and a strong one two gates later, once the gate is below about
+* VDD plus 0.4 V. Both at once put 1.6 to 1.9 V across the cascode for a moment.
+XMNGD1 G VDD NG VSS sg13_lv_nmos w=16u l=0.13u ng=4   $ cascode, wide so it carries the first step with little overdrive, 1.46 V at most at ss_cold with a pin at VDD
+XMNGD2 NG CKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u     $ weak first step, wider puts more across the cascode, narrower bends the sampled level
+XMNGD3 NG DISX VSS VSS sg13_lv_nmos w=3u l=0.13u      $ strong second step, gate at VSS within 0.65 ns of the edge at ss_cold
+XMPNG NG CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ holds the cascode's source at VDD in track, else the cascode sees up to 1.5 V
+
+* Hold the middle node two thresholds below VDD
+* Two diodes from MIDUP charge the middle node to about 0.7 V at ff_hot once the gate is down.
+* The output device then sits at Vgs = -V(OUT) with its plate lifted to 0.1 V, and keeps its
+* drain within 1.32 V of a plate that decision 1 takes below VSS when both pins sit at VSS.
+XMPMU MIDUP CKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMNMU MIDUP CKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMNMID1 MIDUP MIDUP MU VSS sg13_lv_nmos w=0.5u l=0.13u   $ off in track with MIDUP at VSS
+XMNMID2 MU MU M VSS sg13_lv_nmos w=0.5u l=0.13u
+XCM M VSS cap_cmim w=5u l=5u                               $ 38 fF, halves the middle node's swing as the gate moves
 
 * Sample through two devices in series
-* The middle node is pulled to VDD in hold and the gate sits about 0.25 V below VSS with NEG,
-* so the output device stays off with its plate at VSS.
-XMSIN IN G M VSS sg13_lv_nmos w=16u l=0.13u ng=4    $ half the on-resistance, 182 ohm for the pair at 1 V and ss_cold
+XMSIN IN G M VSS sg13_lv_nmos w=16u l=0.13u ng=4    $ half the on-resistance, 250 ohm for the pair at 1 V and ss_cold
 XMSOUT M G OUT VSS sg13_lv_nmos w=16u l=0.13u ng=4  $ the other half, minimum length has the least leakage here
-XMPMID M CKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u    $ holds M at VDD against the input device's leakage
+
+* Wire-load estimates
+CWG G VSS 2f      $ gate route to both sampling devices and the cascode
+CWM M VSS 0.5f
+CWX X VSS 1f
+CWY Y VSS 1f
 
 .ends bootstrap_switch

@@ -13,8 +13,15 @@ XSWITCH_N VDD VSS SAMPLE VIN TOPN bootstrap_switch
 XARRAY_P TOPP BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BP12 BP13 BP14 BP15 BP16 BP17 BP18 BP19 BP20 BP21 BP22 BP23 BP24 BP25 BP26 BP27 BP28 BP29 BP30 BP31 VSS cdac_array
 XARRAY_N TOPN BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14 BN15 BN16 BN17 BN18 BN19 BN20 BN21 BN22 BN23 BN24 BN25 BN26 BN27 BN28 BN29 BN30 BN31 VSS cdac_array
 
+* Lift the held plates once the switch gates are down
+* Pieces 0 and 23 are the 64-unit VREF halves of the MSB set in swap states 0 and 1. Their gated
+* drivers hold them at VSS through track whatever the controller asks, and release them to the
+* controller's start level a few nanoseconds after the sampling edge. The other state's piece
+* starts at VSS, so gating both in both states moves nothing else.
+XLIFT VDD VSS SAMPLE LIFT lift_delay
+
 * Drive every piece from its own reference driver
-XDRIVER_P0 VDD VREF VSS DRVP0 BP0 ref_driver
+XDRIVER_P0 VDD VREF VSS DRVP0 LIFT BP0 lift_driver
 XDRIVER_P1 VDD VREF VSS DRVP1 BP1 ref_driver
 XDRIVER_P2 VDD VREF VSS DRVP2 BP2 ref_driver
 XDRIVER_P3 VDD VREF VSS DRVP3 BP3 ref_driver
@@ -37,7 +44,7 @@ XDRIVER_P19 VDD VREF VSS DRVP19 BP19 ref_driver
 XDRIVER_P20 VDD VREF VSS DRVP20 BP20 ref_driver
 XDRIVER_P21 VDD VREF VSS DRVP21 BP21 ref_driver
 XDRIVER_P22 VDD VREF VSS DRVP22 BP22 ref_driver
-XDRIVER_P23 VDD VREF VSS DRVP23 BP23 ref_driver
+XDRIVER_P23 VDD VREF VSS DRVP23 LIFT BP23 lift_driver
 XDRIVER_P24 VDD VREF VSS DRVP24 BP24 ref_driver
 XDRIVER_P25 VDD VREF VSS DRVP25 BP25 ref_driver
 XDRIVER_P26 VDD VREF VSS DRVP26 BP26 ref_driver
@@ -46,7 +53,7 @@ XDRIVER_P28 VDD VREF VSS DRVP28 BP28 ref_driver
 XDRIVER_P29 VDD VREF VSS DRVP29 BP29 ref_driver
 XDRIVER_P30 VDD VREF VSS DRVP30 BP30 ref_driver
 XDRIVER_P31 VDD VREF VSS DRVP31 BP31 ref_driver
-XDRIVER_N0 VDD VREF VSS DRVN0 BN0 ref_driver
+XDRIVER_N0 VDD VREF VSS DRVN0 LIFT BN0 lift_driver
 XDRIVER_N1 VDD VREF VSS DRVN1 BN1 ref_driver
 XDRIVER_N2 VDD VREF VSS DRVN2 BN2 ref_driver
 XDRIVER_N3 VDD VREF VSS DRVN3 BN3 ref_driver
@@ -69,7 +76,7 @@ XDRIVER_N19 VDD VREF VSS DRVN19 BN19 ref_driver
 XDRIVER_N20 VDD VREF VSS DRVN20 BN20 ref_driver
 XDRIVER_N21 VDD VREF VSS DRVN21 BN21 ref_driver
 XDRIVER_N22 VDD VREF VSS DRVN22 BN22 ref_driver
-XDRIVER_N23 VDD VREF VSS DRVN23 BN23 ref_driver
+XDRIVER_N23 VDD VREF VSS DRVN23 LIFT BN23 lift_driver
 XDRIVER_N24 VDD VREF VSS DRVN24 BN24 ref_driver
 XDRIVER_N25 VDD VREF VSS DRVN25 BN25 ref_driver
 XDRIVER_N26 VDD VREF VSS DRVN26 BN26 ref_driver

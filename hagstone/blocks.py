@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hagstone import hold
 from hagstone.model import PIECES
 from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
@@ -15,7 +16,8 @@ DESIGN = ROOT / "design"
 UNIT_DECK_COUNT = 500
 UNIT_SIDE_UM = 1.5
 AC_FREQUENCY = 1e6
-HOLD_LEVELS_V = [0.03, 0.25]
+# Hold one plate low and one high in a single run, and interpolate between them
+HOLD_LEVELS_V = [0.03]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -205,19 +207,26 @@ def settling(folder, header, netlist, cells):
 
 
 def hold_drift(folder, header, netlist, cells, levels=HOLD_LEVELS_V):
-    """Top-plate drift from the sampling edge to the last decision at each held level, in volts."""
-    template = plain_deck(BENCHES / "hold_droop.sp", header, netlist, cells)
-    if ".param plate = 0.03" not in template:
-        raise BlockRunError("hold_droop.sp: no '.param plate = 0.03' line to set the level with")
+    """Each plate's level after the lift and its change through one conversion, sorted by level, in volts.
+
+    Each run samples the P plate at one level and the N plate mirrored about the common mode, so
+    each level gives two points. cells is unused, since the hold run places the whole core.
+    """
+    try:
+        vdd, vref, vcm = hold.header_levels(header)
+    except hold.HoldRunError as error:
+        raise BlockRunError(f"hold: {error}") from None
     plates, drifts = [], []
     for level in levels:
-        output, _ = run_ngspice(folder, f"hold_{level:.2f}".replace(".", "v"),
-                                template.replace(".param plate = 0.03", f".param plate = {level}"))
-        for side in ("P", "N"):
-            match = re.search(rf"^{side} plate from ({NUMBER}) V,? moved ({NUMBER}) mV", output, flags=re.MULTILINE)
-            if not match:
-                raise BlockRunError(f"hold_droop at {level} V: no drift line for the {side} plate")
-            plates.append(float(match.group(1)))
-            drifts.append(float(match.group(2)) * 1e-3)
+        name = f"hold_{level:.2f}".replace(".", "v")
+        try:
+            result = hold.run_hold(Path(folder) / name, header, netlist, vdd, vref, vcm, plate=level)
+        except hold.HoldRunError as error:
+            raise BlockRunError(f"hold at {level} V: {error}") from None
+        for line in hold.report(result, f"model: {name}"):
+            print(line, flush=True)
+        for side in result.plates:
+            plates.append(side.lifted)
+            drifts.append(side.moved)
     order = np.argsort(plates)
     return np.array(plates)[order], np.array(drifts)[order]

@@ -25,6 +25,11 @@ COPY_SET = slice(0, SET_PIECES)
 LOWER_SET = slice(SET_PIECES, PIECES)
 
 BOLTZMANN = 1.380649e-23
+SAMPLE_RATE = 1e6
+
+# Judge the switch's harmonics on a coherent full-scale tone near 490 kHz
+TONE_SAMPLES_SHORT = 1024
+TONE_CYCLES_SHORT = 501
 
 
 def start_levels(swap):
@@ -40,13 +45,21 @@ def roles(swap):
     return (copy, lower) if swap == 0 else (lower, copy)
 
 
-def track_levels(swap):
-    """Bottom-plate levels of all 32 pieces in track and reset (True is VREF).
+def lift_piece(swap):
+    """The piece that lifts the held plates, the MSB set's 64-unit VREF half."""
+    msb_set, _ = roles(swap)
+    return msb_set[HALF_A if swap == 0 else HALF_B]
 
-    The track pattern is the start pattern. A lift group, start_levels(swap) & ~track_levels(swap),
-    would rise from the sampling edge on; it is empty while the held plates are not lifted.
+
+def track_levels(swap):
+    """Bottom-plate levels of all 32 pieces in track (True is VREF).
+
+    The controller holds the start pattern, but the core's gated drivers keep the lift piece at
+    VSS while SAMPLE is high and raise it once the switch gates are down.
     """
-    return start_levels(swap).copy()
+    levels = start_levels(swap).copy()
+    levels[lift_piece(swap)] = False
+    return levels
 
 
 def driver_words(decisions, swap):
@@ -236,6 +249,25 @@ def sampling_error(parameters, vin, slope):
     return (differential(vin, slope) - np.polyval(line, vin)).reshape(shape)
 
 
+def sampled_harmonic_dbc(parameters, harmonic=3, samples=TONE_SAMPLES_SHORT, cycles=TONE_CYCLES_SHORT):
+    """A harmonic of the sampled error of a full-scale tone, in dB below the tone.
+
+    The tone spans the whole input range at 1 MS/s, and the error beyond the transfer run's line
+    is taken at each sample's level and slope.
+    """
+    phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
+    amplitude = parameters.vref
+    vin = amplitude * np.sin(phase + 0.1)
+    slope = amplitude * 2.0 * np.pi * cycles / samples * SAMPLE_RATE * np.cos(phase + 0.1)
+    error = sampling_error(parameters, vin, slope)
+
+    # Read the harmonic's bin where it folds into the record
+    spectrum = np.abs(np.fft.rfft(error)) * 2.0 / samples
+    folded = (harmonic * cycles) % samples
+    folded = min(folded, samples - folded)
+    return 20.0 * np.log10(max(spectrum[folded], 1e-300) / amplitude)
+
+
 def attenuation_at(parameters, held):
     """Effective DAC attenuation at a held differential, interpolated from the transistor run."""
     return np.interp(held, parameters.attenuation_levels, parameters.attenuation)
@@ -344,7 +376,6 @@ def ramp(parameters, samples=DNL_SAMPLES):
     return np.linspace(-span, span, samples)
 
 
-SAMPLE_RATE = 1e6
 
 
 def tone(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):

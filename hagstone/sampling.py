@@ -50,9 +50,12 @@ RESIDUAL_LIMIT_V = 20e-6
 # Check each sample's track, hold and source
 TRACK_READ_NS = 2.0
 TRACK_LIMIT_V = 5e-3
-HOLD_READ_NS = 25.0
+HOLD_READ_NS = 5.0
 HOLD_LIMIT_V = 0.5e-3
 SOURCE_LIMIT_V = 20e-6
+
+# Look for the lift's rise this long after each edge
+LIFT_SEARCH_NS = 20.0
 
 
 class SamplingRunError(RuntimeError):
@@ -107,10 +110,10 @@ def sample_pwl(vdd, samples=SAMPLES):
 
 
 def driver_lines():
-    """One driver a piece in swap state 0's track pattern.
+    """One driver a piece in swap state 0's track pattern, with the lift piece at VSS.
 
     The core's lift drivers hold their pieces through the same output stage, so plain drivers
-    stand for them while nothing lifts.
+    stand for them up to the lift instant, where the plate is read.
     """
     track = track_levels(0)
     return "\n".join(f"XDRIVER{piece} vdd vref 0 {'high' if track[piece] else 'low'} bottom{piece} ref_driver"
@@ -144,6 +147,11 @@ XSWITCH vdd 0 sample input plate bootstrap_switch
 * Track for {TRACK_NS:g} ns of each conversion
 VSAMPLE sample 0 pwl({sample_pwl(vdd, samples)})
 
+* Time the core's lift from the same SAMPLE
+* The plate is read when the lift would start. Its four gated drivers add about 4 fF to the
+* 20 fF wire estimate inside the cell, which moves the crossing by a few picoseconds.
+XLIFT vdd 0 sample lift lift_delay
+
 * Load the plate with the comparator and its latch
 * CLK is held high and ENABLE low, so the comparator sits in reset, and INN stands at the common mode.
 VOTHER other 0 {vcm}
@@ -151,8 +159,7 @@ XCOMPARATOR vdd 0 vdd 0 plate other outp outn strongarm
 XLATCH vdd 0 outn outp q qb sr_latch
 
 * Hold the bottom plates in state 0's track pattern
-* Leave out the lift, a DAC move whose gain the transfer run takes. Lifted, the plate here would
-* still be rising at the first decision with a slow driver, which the settle run judges.
+* Leave out the lift, a DAC move whose gain the transfer run takes, since the plate is read before it.
 VHIGH high 0 pwl(0 0 {RAMP_NS}n {vdd})
 VLOW low 0 0
 XARRAY plate {bottoms} 0 cdac_array
@@ -166,9 +173,9 @@ XARRAY plate {bottoms} 0 cdac_array
 .tran 1n {stop_time(samples) * 1e9:.4f}n 0 {max_step_ns}n
 .control
 set numdgt=15
-save v(source) v(plate)
+save v(source) v(plate) v(lift)
 run
-wrdata {RECORD} v(source) v(plate)
+wrdata {RECORD} v(source) v(plate) v(lift)
 .endc
 .end
 """
@@ -177,8 +184,23 @@ wrdata {RECORD} v(source) v(plate)
     return path
 
 
+def lift_times(time_s, lift, edges):
+    """First rise of the lift through half its swing after each edge, in seconds."""
+    half = 0.5 * float(np.max(lift))
+    times = []
+    for index, edge in enumerate(edges):
+        window = np.flatnonzero((time_s >= edge) & (time_s <= edge + LIFT_SEARCH_NS * 1e-9))
+        above = window[lift[window] >= half]
+        if above.size == 0 or above[0] == 0 or lift[above[0] - 1] >= half:
+            raise SamplingRunError(f"the lift did not rise within {LIFT_SEARCH_NS:g} ns of edge {index}")
+        after = above[0]
+        fraction = (half - lift[after - 1]) / (lift[after] - lift[after - 1])
+        times.append(time_s[after - 1] + fraction * (time_s[after] - time_s[after - 1]))
+    return np.array(times)
+
+
 def read_samples(path, vcm, samples=SAMPLES):
-    """Level, slope and sampled error of each sample, read from a wrdata record of source and plate."""
+    """Level, slope and sampled error of each sample, read from a wrdata record of source, plate and lift."""
     path = Path(path)
     if not path.is_file():
         raise SamplingRunError(f"{path}: the simulation wrote no record")
@@ -188,25 +210,27 @@ def read_samples(path, vcm, samples=SAMPLES):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SamplingRunError(f"{path}: the record is garbled ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 4:
-        raise SamplingRunError(f"{path}: expected time and value columns of source and plate, found shape {data.shape}")
+    if data.shape[0] < 2 or data.shape[1] != 6:
+        raise SamplingRunError(f"{path}: expected time and value columns of source, plate and lift, found shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise SamplingRunError(f"{path}: the record holds a value that is not a number")
-    time_s, source, plate = data[:, 0], data[:, 1], data[:, 3]
-    if np.any(np.diff(time_s) <= 0) or not np.array_equal(time_s, data[:, 2]):
-        raise SamplingRunError(f"{path}: the time column is not increasing in both columns")
+    time_s, source, plate, lift = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    if np.any(np.diff(time_s) <= 0) or not (np.array_equal(time_s, data[:, 2]) and np.array_equal(time_s, data[:, 4])):
+        raise SamplingRunError(f"{path}: the time column is not increasing in every column")
 
     # Check that the run reached its end
     stop_s = stop_time(samples)
     if time_s[-1] < stop_s - EDGE_NS * 1e-9:
         raise SamplingRunError(f"{path}: the transient stopped early at {time_s[-1] * 1e9:.1f} ns of {stop_s * 1e9:.1f} ns")
 
-    # Read the source at each edge and the plate at the first decision
+    # Read the source at each edge and the plate where the lift starts
+    # The converter's plate moves with the lift from there, and the model's hold terms take over.
     edges = sample_times(samples)
+    lifts = lift_times(time_s, lift, edges)
     levels = np.interp(edges, time_s, source)
     tracked = np.interp(edges - TRACK_READ_NS * 1e-9, time_s, plate)
-    settled = np.interp(edges + HOLD_READ_NS * 1e-9, time_s, plate)
-    held = np.interp(edges + FIRST_DECISION_NS * 1e-9, time_s, plate)
+    held = np.interp(lifts, time_s, plate)
+    settled = np.interp(lifts + HOLD_READ_NS * 1e-9, time_s, plate)
     expected, slopes = tone(edges, vcm, samples)
 
     # Check the source against the tone it was given
@@ -220,8 +244,8 @@ def read_samples(path, vcm, samples=SAMPLES):
         sample = int(np.argmax(lag))
         raise SamplingRunError(f"{path}: the plate of sample {sample} was {lag[sample] * 1e3:.1f} mV off its input in track")
 
-    # Check that the plate held before the first decision
-    moved = np.abs(held - settled)
+    # Check that the plate held after the lift instant
+    moved = np.abs(settled - held)
     if np.max(moved) > HOLD_LIMIT_V:
         sample = int(np.argmax(moved))
         raise SamplingRunError(f"{path}: the plate of sample {sample} moved {moved[sample] * 1e3:.2f} mV in hold")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hagstone.model import PIECE_UNITS, PIECES, code_decisions, driver_words, ideal_codes, start_levels, track_levels
+from hagstone.model import PIECE_UNITS, PIECES, code_decisions, driver_words, ideal_codes, start_levels
 from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,7 +111,6 @@ def write_deck(folder, header, netlist, vdd, vref, vcm, points):
     """Write the deck of one run and return its path."""
     frames = schedule(len(points))
     start = start_levels(0)
-    track = track_levels(0)
 
     # Check the patterns
     words = []
@@ -143,19 +142,18 @@ def write_deck(folder, header, netlist, vdd, vref, vcm, points):
         sample += [(frame.start_ns + CONTROL_DELAY_NS, vdd), (frame.sample_ns + CONTROL_DELAY_NS, 0.0)]
         compare += [(frame.sample_ns + CONTROL_DELAY_NS, vdd), (frame.restore_ns + CONTROL_DELAY_NS, 0.0)]
 
-    # Lift from the track pattern at each sampling edge, move each driver that differs, then return it
-    # The controller holds the track pattern through reset and track, as here from time zero.
+    # Move each driver that differs from the start pattern, then return it
+    # The controller holds the start pattern through reset and track, as here from time zero, and
+    # the core's gated drivers lift the plates after each sampling edge.
     drivers = []
     for side, index in [("P", 0), ("N", 1)]:
         for piece in range(PIECES):
-            tracking = vdd if track[piece] else 0.0
             starting = vdd if start[piece] else 0.0
             changes = []
             for frame, word in zip(frames, words):
                 final = vdd if word[index][piece] else 0.0
-                changes += [(frame.sample_ns + CONTROL_DELAY_NS, starting), (frame.move_ns + CONTROL_DELAY_NS, final),
-                            (frame.restore_ns + CONTROL_DELAY_NS, tracking)]
-            drivers.append(f"VDRV{side}{piece} DRV{side}{piece} 0 pwl({pwl(tracking, changes)})")
+                changes += [(frame.move_ns + CONTROL_DELAY_NS, final), (frame.restore_ns + CONTROL_DELAY_NS, starting)]
+            drivers.append(f"VDRV{side}{piece} DRV{side}{piece} 0 pwl({pwl(starting, changes)})")
     drivers = "\n".join(drivers)
 
     deck = f"""* hagstone-sar transfer run

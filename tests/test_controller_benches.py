@@ -5,7 +5,7 @@ import pytest
 
 from benches import controller_bench, controller_reset
 from benches.controller_bench import BenchError
-from hagstone.model import PIECE_UNITS, Parameters, driver_words, track_levels
+from hagstone.model import PIECE_UNITS, Parameters, driver_words, start_levels, track_levels
 
 MAIN_LINES = 4
 RESETS = 2
@@ -131,9 +131,12 @@ def test_cycle_words_follow_the_model():
 
 
 def test_track_words_are_the_start_pattern():
-    say("checking the track words: both sets at their start pattern")
-    assert controller_bench.word(track_levels(0)) == 0x407F407F
-    assert controller_bench.word(track_levels(1)) == 0xBF80BF80
+    say("checking the track words: both sets at their start pattern, the lift pieces held low by the core")
+    assert controller_bench.word(start_levels(0)) == 0x407F407F
+    assert controller_bench.word(start_levels(1)) == 0xBF80BF80
+    assert controller_bench.word(track_levels(0)) == 0x407F407E
+    assert controller_bench.word(track_levels(1)) == 0xBF00BF80
+    assert controller_bench.lift_mask() == 0x00800001
 
 
 def test_pieces_are_off_both_ways():

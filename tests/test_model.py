@@ -146,19 +146,6 @@ def test_sampling_error_keeps_slope_and_curvature_only():
     assert np.allclose(moving - held_still, -delay * 2e6, atol=1e-7)
 
 
-def lifted_track(swap):
-    levels = model.start_levels(swap).copy()
-    levels[model.roles(swap)[0]] = False
-    return levels
-
-
-@pytest.fixture
-def lifted(monkeypatch):
-    # Hold the MSB set at VSS in track, as a lifted core would, since the converter's own track
-    # pattern is the start pattern and leaves the lift terms at zero
-    monkeypatch.setattr(model, "track_levels", lifted_track)
-
-
 def lift_group(swap):
     return model.start_levels(swap) & ~model.track_levels(swap)
 
@@ -173,14 +160,15 @@ def mid_code_edge(parameters, swap, span=0.01, steps=50):
     return 0.5 * (low + high)
 
 
-def test_lift_group_is_the_msb_sets_vref_half(lifted):
+def test_lift_group_is_the_msb_sets_vref_half():
     print("model: lift groups of both swap states")
-    assert list(np.flatnonzero(lift_group(0))) == [0, 1, 2, 3, 4, 5, 6, 14]
-    assert list(np.flatnonzero(lift_group(1))) == [23, 24, 25, 26, 27, 28, 29, 31]
-    assert model.PIECE_UNITS[lift_group(0)].sum() == model.PIECE_UNITS[lift_group(1)].sum() == 128
+    assert list(np.flatnonzero(lift_group(0))) == [0]
+    assert list(np.flatnonzero(lift_group(1))) == [23]
+    assert model.PIECE_UNITS[lift_group(0)].sum() == model.PIECE_UNITS[lift_group(1)].sum() == 64
+    assert model.roles(0)[0][0] == 0 and model.roles(1)[0][model.HALF_B] == 23
 
 
-def test_lift_with_equal_sides_moves_no_code(lifted, monkeypatch):
+def test_lift_with_equal_sides_moves_no_code(monkeypatch):
     print("model: pieces 1% apart from each other but equal on both sides, with and without the lift")
     generator = np.random.default_rng(7)
     pieces = model.PIECE_UNITS * UNIT * (1.0 + 0.01 * generator.standard_normal(model.PIECES))
@@ -195,7 +183,7 @@ def test_lift_with_equal_sides_moves_no_code(lifted, monkeypatch):
 
 
 @pytest.mark.parametrize("side, swap", [("p", 0), ("n", 0), ("p", 1)])
-def test_heavier_lift_group_gives_its_offset(lifted, side, swap):
+def test_heavier_lift_group_gives_its_offset(side, swap):
     heavier = np.where(lift_group(swap), 1.001, 1.0)
     parameters = ideal(**{f"piece_{side}": model.PIECE_UNITS * UNIT * heavier})
 
@@ -207,19 +195,19 @@ def test_heavier_lift_group_gives_its_offset(lifted, side, swap):
     offset_lsb = -mid_code_edge(parameters, swap) / parameters.lsb
     print(f"model: {side.upper()} side's lift group 0.1% heavier in state {swap}, offset {offset_lsb:+.4f} LSB,"
           f" expected {expected_lsb:+.4f} LSB")
-    assert abs(expected_lsb) == pytest.approx(0.25 * 0.75 * 1e-3 / parameters.lsb, rel=1e-3)
+    assert abs(expected_lsb) == pytest.approx(0.125 * 0.875 * 1e-3 / parameters.lsb, rel=1e-3)
     assert offset_lsb == pytest.approx(expected_lsb, rel=0.01)
 
 
-def test_hold_drift_reads_the_lifted_plate_levels(lifted):
-    print("model: drift of 5 LSB only for plates between 0.26 and 0.30 V, input -0.94 V")
+def test_hold_drift_reads_the_lifted_plate_levels():
+    print("model: drift of 5 LSB only for plates between 0.14 and 0.17 V, input -0.94 V")
     parameters = ideal()
-    band = dict(leak_levels=np.array([0.0, 0.26, 0.27, 0.29, 0.30, 2.0]))
+    band = dict(leak_levels=np.array([0.0, 0.14, 0.145, 0.165, 0.17, 2.0]))
     lifted_band = replace(parameters, leak_drift=np.array([0.0, 0.0, 5.0, 5.0, 0.0, 0.0]) * parameters.lsb, **band)
     vin = np.array([[-0.94]])
     plain = model.convert(parameters, vin, 0, with_noise=False)[0, 0]
     drifted = model.convert(lifted_band, vin, 0, with_noise=False)[0, 0]
-    print(f"model: code {plain} without drift, {drifted} with drift at the lifted P plate of 0.28 V")
+    print(f"model: code {plain} without drift, {drifted} with drift at the lifted P plate of 0.155 V")
     assert drifted - plain >= 3
 
     # Leave a plate at its sampled level of 0.03 V alone
@@ -227,7 +215,26 @@ def test_hold_drift_reads_the_lifted_plate_levels(lifted):
     assert model.convert(unlifted_band, vin, 0, with_noise=False)[0, 0] == plain
 
 
-def test_converter_track_pattern_lifts_nothing():
-    print("model: the converter's track pattern is its start pattern in both swap states")
+def test_lift_rises_about_an_eighth_of_the_reference():
+    print("model: the lift of equal sides raises both plates by 64 of 512 units")
+    parameters = ideal()
     for swap in (0, 1):
-        assert not lift_group(swap).any()
+        lift_p, lift_n = model.lift_steps(parameters.piece_p, parameters.piece_n, parameters.parasitic_p,
+                                          parameters.parasitic_n, parameters.vref, swap)
+        expected = parameters.vref * 64 * UNIT / parameters.total_p
+        print(f"model: state {swap} lift {lift_p[0] * 1e3:.2f} mV on P, {lift_n[0] * 1e3:.2f} mV on N")
+        assert lift_p[0] == pytest.approx(expected, rel=1e-9)
+        assert lift_n[0] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, expected_dbc", [(1.6e-3, -80.0), (3.2e-3, -73.98)])
+def test_sampled_third_harmonic_of_a_cubic_error(scale, expected_dbc):
+    # Each side errs by scale times the cube of its swing, so the differential error of a
+    # full-scale tone carries scale / 16 of the tone at its third harmonic
+    levels = np.linspace(0.0, 1.0, 201)
+    slopes = np.array([-1e7, 1e7])
+    table = np.repeat((scale * (levels - 0.5) ** 3)[:, None], 2, axis=1)
+    parameters = ideal(sampling_levels=levels, sampling_slopes=slopes, sampling_errors=table)
+    harmonic = model.sampled_harmonic_dbc(parameters, 3)
+    print(f"model: cubic error {scale:g} V/V^3, third harmonic {harmonic:.3f} dBc, expected {expected_dbc} dBc")
+    assert harmonic == pytest.approx(expected_dbc, abs=0.05)

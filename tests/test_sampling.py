@@ -14,24 +14,33 @@ def known_error(level, slope):
     return -12e-3 - 2e-3 * (level - VCM) - 0.4e-9 * slope
 
 
-def write_record(path, error=known_error):
-    """A wrdata record in which the plate tracks the tone and holds level plus error after each edge."""
+LIFT_DELAY_NS = 3.0
+
+
+def write_record(path, error=known_error, after_lift_v=0.0):
+    """A wrdata record in which the plate tracks the tone and holds level plus error after each edge.
+
+    The lift rises LIFT_DELAY_NS after each edge, and the plate steps by after_lift_v 1 ns later.
+    """
     edges = sampling.edge_times()
 
     # Put a row on every read time and one each nanosecond
     grid = np.arange(0.0, sampling.stop_time() + 0.5e-9, 1e-9)
-    reads = np.concatenate([edges - sampling.TRACK_READ_NS * 1e-9, edges,
-                            edges + sampling.HOLD_READ_NS * 1e-9, edges + sampling.FIRST_DECISION_NS * 1e-9])
-    time_s = np.unique(np.concatenate([grid, reads]))
+    reads = np.concatenate([edges - sampling.TRACK_READ_NS * 1e-9, edges, edges + LIFT_DELAY_NS * 1e-9,
+                            edges + (LIFT_DELAY_NS + sampling.HOLD_READ_NS) * 1e-9])
+    time_s = np.unique(np.concatenate([grid, reads, reads + 0.1e-9]))
     source, _ = sampling.tone(time_s, VCM)
 
-    # Hold the plate from each edge to the next track
+    # Hold the plate from each edge to the next track, and raise the lift after each edge
     plate = source.copy()
+    lift = np.zeros_like(time_s)
     levels, slopes = sampling.tone(edges, VCM)
     for edge, level, slope in zip(edges, levels, slopes):
         hold = (time_s >= edge) & (time_s < edge + (sampling.CONVERSION_NS - sampling.TRACK_NS) * 1e-9)
         plate[hold] = level + error(level, slope)
-    np.savetxt(path, np.column_stack([time_s, source, time_s, plate]), fmt="%.12e")
+        plate[hold & (time_s > edge + (LIFT_DELAY_NS + 1.0) * 1e-9)] += after_lift_v
+        lift[hold & (time_s > edge + LIFT_DELAY_NS * 1e-9)] = 1.2
+    np.savetxt(path, np.column_stack([time_s, source, time_s, plate, time_s, lift]), fmt="%.12e")
     return path
 
 
@@ -150,7 +159,7 @@ def test_garbled_record_fails(tmp_path, record, garble):
 
 def test_one_column_record_fails(tmp_path, record):
     path = tmp_path / "one_column.dat"
-    np.savetxt(path, np.loadtxt(record)[:, :2])
+    np.savetxt(path, np.loadtxt(record)[:, :4])
     with pytest.raises(SamplingRunError, match="columns"):
         read_samples(path, VCM)
 
@@ -186,9 +195,35 @@ def test_drivers_hold_the_track_pattern():
     lines = sampling.driver_lines().splitlines()
     assert len(lines) == 32
     for piece, line in enumerate(lines):
-        level = "high" if piece % 16 in (0, 1, 2, 3, 4, 5, 6, 14) else "low"
+        level = "high" if piece % 16 in (0, 1, 2, 3, 4, 5, 6, 14) and piece != 0 else "low"
         assert line.split()[4:] == [level, f"bottom{piece}", "ref_driver"], line
-    print("test_sampling: both sets sit in state 0's start pattern", flush=True)
+    print("test_sampling: both sets sit in state 0's start pattern, the lift piece at VSS", flush=True)
+
+
+def test_plate_is_read_at_the_lift_instant(tmp_path):
+    # A 0.3 mV step 1 ns after the lift stays out of the sampled error
+    path = write_record(tmp_path / "stepped.dat", after_lift_v=0.3e-3)
+    levels, slopes, errors = read_samples(path, VCM)
+    print(f"test_sampling: errors {errors.min() * 1e3:.4f} to {errors.max() * 1e3:.4f} mV with a step after the lift",
+          flush=True)
+    assert errors == pytest.approx(known_error(levels, slopes), abs=1e-9)
+
+
+def test_plate_that_moves_after_the_lift_fails(tmp_path):
+    path = write_record(tmp_path / "moved.dat", after_lift_v=0.6e-3)
+    with pytest.raises(SamplingRunError, match="in hold"):
+        read_samples(path, VCM)
+
+
+def test_missing_lift_fails(tmp_path):
+    path = write_record(tmp_path / "unlifted.dat")
+    data = np.loadtxt(path)
+    data[:, 5] = 0.0
+    data[0, 5] = 1.2
+    np.savetxt(path, data, fmt="%.12e")
+    print("test_sampling: a lift that never rises after an edge", flush=True)
+    with pytest.raises(SamplingRunError, match="lift did not rise"):
+        read_samples(path, VCM)
 
 
 def test_deck_holds_the_comparator_in_reset(tmp_path):

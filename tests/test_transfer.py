@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hagstone.model import code_decisions, driver_words, start_levels, track_levels
+from hagstone.model import code_decisions, driver_words, start_levels
 from hagstone.transfer import CONTROL_DELAY_NS, TransferError, read_points, schedule, write_deck
 
 CASE = Path(__file__).parent / "cases" / "transfer_record.dat"
@@ -83,35 +83,26 @@ def test_deck_moves_only_the_differing_drivers(tmp_path):
                       [(-0.9, drvp, drvn)]).read_text()
     frame = schedule(1)[0]
     start = start_levels(0)
-    track = track_levels(0)
     delay = CONTROL_DELAY_NS
 
     def edge(at_ns, before, after):
         return f"{at_ns + delay:.3f}n {1.2 if before else 0} {at_ns + delay + 1:.3f}n {1.2 if after else 0}"
 
-    moved = lifted = 0
+    # Hold the controller's start pattern, and leave the lift to the core's gated drivers
+    moved = 0
     for side, word in [("P", drvp), ("N", drvn)]:
         for piece in range(32):
             line = next(line for line in deck.splitlines() if line.startswith(f"VDRV{side}{piece} "))
-            assert f"pwl(0.000n {1.2 if track[piece] else 0}" in line, line
-
-            # Lift the MSB set's VREF half at the sampling edge and return it at the end
-            if track[piece] != start[piece]:
-                lifted += 1
-                assert edge(frame.sample_ns, track[piece], start[piece]) in line, line
-            if word[piece] == start[piece] and track[piece] == start[piece]:
+            assert f"pwl(0.000n {1.2 if start[piece] else 0}" in line, line
+            if word[piece] == start[piece]:
                 assert line.endswith(f"pwl(0.000n {1.2 if start[piece] else 0})"), line
                 continue
 
-            # Move the drivers that differ from the start pattern
-            if word[piece] != start[piece]:
-                moved += 1
-                assert edge(frame.move_ns, start[piece], word[piece]) in line, line
-            if word[piece] != track[piece]:
-                assert line.endswith(f"{frame.restore_ns + delay + 1:.3f}n {1.2 if track[piece] else 0})"), line
-    print(f"test_transfer: {lifted} drivers lift at {frame.sample_ns + delay:.1f} ns,"
-          f" {moved} move at {frame.move_ns + delay:.1f} ns", flush=True)
-    assert lifted == 0, "the track pattern is the start pattern, so no driver lifts"
+            # Move the drivers that differ from the start pattern, then return them
+            moved += 1
+            assert edge(frame.move_ns, start[piece], word[piece]) in line, line
+            assert line.endswith(f"{frame.restore_ns + delay + 1:.3f}n {1.2 if start[piece] else 0})"), line
+    print(f"test_transfer: {moved} drivers move at {frame.move_ns + delay:.1f} ns", flush=True)
     assert moved == int(np.sum(drvp != start) + np.sum(drvn != start)) > 0
     assert f"{frame.sample_ns + delay:.3f}n 1.2 {frame.sample_ns + delay + 1:.3f}n 0" in deck
 

@@ -1,0 +1,23 @@
+* Lift delay
+
+.subckt lift_delay VDD VSS SAMPLE LIFT
+
+* Invert the sampling clock with a slow rise
+* The slow node crosses mid-supply 3.3 ns after the sampling edge at ss_cold and 1.7 ns at
+* ff_hot, after both switch gates are at VSS (0.65 ns and 0.35 ns).
+XMPSLOW SLOW SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=0.5u   $ starved rise sets the delay
+XMNSLOW SLOW SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ fast fall, the lift drops at once in track
+XCSLOW SLOW VSS cap_cmim w=4u l=4u                        $ 25 fF delay load
+
+* Square the edge and drive the lift drivers
+XMPSHARP SHARP SLOW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMNSHARP SHARP SLOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPLIFT LIFT SHARP VDD VDD sg13_lv_pmos w=1u l=0.13u     $ four driver inputs and the route, about 25 fF, rise near 0.2 ns
+XMNLIFT LIFT SHARP VSS VSS sg13_lv_nmos w=1u l=0.13u     $ fall near 0.1 ns, LIFT is low 0.25 ns after SAMPLE rises at ff_hot
+
+* Wire-load estimates
+CWSLOW SLOW VSS 1f
+CWSHARP SHARP VSS 1f
+CWLIFT LIFT VSS 20f  $ route to the four lift drivers of both sides
+
+.ends lift_delay

@@ -222,3 +222,23 @@ Fix: none yet. The redesign and the lift are not in the converter, which keeps t
 
 Cause: a hold bench that measured from the moment both gates reached VSS saw the plates move 1.2 to 1.6 mV in the 3 ns before the lift at ss_cold, the tail of the switch's turn-off, and carried that rate across the lift by estimate. It gave 0.308 LSB at ss_cold and 0.775 LSB at ff_hot against 0.25, although the plates moved less than 0.03 mV from decision 1 to the last decision at ss_cold. The model had also taken that whole movement as drift, on top of the transfer run's held level, which already holds it.
 Fix: none yet. The bench went with the redesign, and `hold_droop_window` is listed.
+
+## Bottom plates kicked beyond the rails at the start of track
+
+Cause: with the pins stepping from 1.0 V to VSS between two conversions, the P top plate fell from 1.11 V to 0.43 V in 0.45 ns as the switch closed, and the 64-unit b half's bottom plate followed it to -0.376 V before its driver pulled it back, below -0.2 V for 0.75 ns. The driver's output gates swung to VDD, so at ff_hot the output NMOS and PMOS held 1.70 V between gate and drain (`signoff sim` of switch_stress at ff_hot, the VSS case). The earlier stress runs judged only the switch, so nothing saw it.
+Fix: the driver's pre-inverter runs from VREF, so the output gates swing to 1.0 V at every corner, and the stress bench judges every MOS device of the core. The weight-256 move at ss_cold then settles in 6.1 ns instead of 4.1 ns, against 35 ns.
+
+## Hold bench over its CPU target at gear and reltol 1e-4
+
+Cause: the whole core with 0.15 ns control edges took 112 s of CPU at tt and 161 s at ff_hot.
+Fix: the trapezoidal method at reltol 3e-4 with chgtol 1e-16, 61 to 70 s a corner. Each plate's loss stays within 3 uV at tt and 10 uV at ff_hot of a gear run at reltol 1e-5, chgtol 1e-18 and a 0.5 ns step.
+
+## Default chgtol moved both reads of the held plates
+
+Cause: with chgtol at its default of 1e-14, both reads moved by up to 90 uV against a tight run at tt, though the loss between them held within 2 uV.
+Fix: chgtol 1e-16, as in the sampling run.
+
+## Held plates creep at a rate that is not off current
+
+Cause: between 18 and 28 ns after the sampling edge both plates rise 0.43 to 0.57 mV/us at every corner, ss_cold included, with either switch. At -40 C that is not off current. Reading at 25 ns in place of 28 ns moved each plate's loss by 9 to 10 uV at ff_hot.
+Fix: none yet. The hold bench adds the loss from the lift instant to its first read at that rate, 11 to 28 uV, and the source of the creep is not found.
