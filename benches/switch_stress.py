@@ -31,9 +31,10 @@ INPUT_OHM = 50
 # Judge from shortly before the first track, once the supply ramp has settled
 WINDOW_START_NS = FIRST_START_NS - 25.0
 
-# Convert each case in turn, as (name, P pin, N pin, swap state) with the pins in volts
-# The pins within full scale are held to both rows. One pin at VDD is over range, so only the
-# instant row judges it, and it runs last so that its hold ends the record.
+# Convert each case in turn, as (name, P pin, N pin, swap state, range) with the pins in volts
+# The differential inputs of full scale about the common mode are held to the held and instant
+# rows. Both pins at VSS leave the common-mode range and one pin at VDD leaves full scale, so an
+# instant row of their own judges them. They run last so that their holds end the record.
 IN_RANGE = "in range"
 OVER_RANGE = "over range"
 
@@ -44,8 +45,9 @@ def cases(vdd, vcm):
         ("zero", vcm, vcm, 1, IN_RANGE),
         ("plus", vcm + 0.5, vcm - 0.5, 0, IN_RANGE),
         ("plus", vcm + 0.5, vcm - 0.5, 1, IN_RANGE),
-        ("vss", 0.0, 0.0, 0, IN_RANGE),
-        ("vdd", vdd, 0.0, 1, OVER_RANGE),
+        ("minus", vcm - 0.5, vcm + 0.5, 0, IN_RANGE),
+        ("vss", 0.0, 0.0, 1, OVER_RANGE),
+        ("vdd", vdd, 0.0, 0, OVER_RANGE),
     ]
 
 
@@ -228,7 +230,7 @@ def main():
         raise SystemExit(f"switch_stress: the transient stopped early at {time_s[-1] * 1e9:.1f} ns")
 
     # Judge each conversion from the end of the last one
-    worst_held, worst_peak = None, None
+    worst_held, worst_peak, worst_over = None, None, None
     for index, (case, plus, minus, swap, judged) in enumerate(conversions):
         start_ns = WINDOW_START_NS if index == 0 else conversion_start(index)
         part_s, part = window(time_s, vectors, start_ns, conversion_start(index + 1))
@@ -239,18 +241,24 @@ def main():
         label = f"{case} ({plus:.2f} V and {minus:.2f} V, swap {swap}, {judged})"
         print(f"switch_stress: {label} held {held.describe()}", flush=True)
         print(f"switch_stress: {label} peak {peak.describe()}", flush=True)
-        if judged == IN_RANGE and (worst_held is None or held.value > worst_held.value):
+        if judged == OVER_RANGE:
+            if worst_over is None or peak.value > worst_over.value:
+                worst_over = peak
+            continue
+        if worst_held is None or held.value > worst_held.value:
             worst_held = held
         if worst_peak is None or peak.value > worst_peak.value:
             worst_peak = peak
     lowest = min((float(np.min(vectors[node])), node) for node in nodes)
     print(f"switch_stress: lowest node {lowest[1]} at {lowest[0]:.4f} V", flush=True)
-    print(f"switch_stress: worst held {worst_held.describe()}", flush=True)
-    print(f"switch_stress: worst peak {worst_peak.describe()}", flush=True)
+    print(f"switch_stress: worst held within full scale {worst_held.describe()}", flush=True)
+    print(f"switch_stress: worst peak within full scale {worst_peak.describe()}", flush=True)
+    print(f"switch_stress: worst peak over range {worst_over.describe()}", flush=True)
 
     # Print to the millivolt, the solver's resolution here
     print(f"held_v = {worst_held.value:.3f}")
     print(f"peak_v = {worst_peak.value:.3f}")
+    print(f"overrange_peak_v = {worst_over.value:.3f}")
 
 
 def core_ports():

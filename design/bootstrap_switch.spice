@@ -13,7 +13,7 @@ XMN2 CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * follows it one gate later with a slow fall.
 XMP3 CKI CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMN3 CKI CK VSS VSS sg13_lv_nmos w=0.15u l=0.5u   $ slow fall, holds the boost back at the start of track
-XMP4 CKD CKI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP4 CKD CKI VDD VDD sg13_lv_pmos w=0.15u l=1u     $ slow rise, the boost waits about 3 ns at the start of track for the lift plate to fall, else it pulls the tracking plate below VSS
 XMN4 CKD CKI VSS VSS sg13_lv_nmos w=0.15u l=1u     $ slow fall, the middle node rises about 1 ns after the gate is down
 XCD CKD VSS cap_cmim w=3u l=3u                      $ delay load, 14 fF
 

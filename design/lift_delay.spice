@@ -3,11 +3,12 @@
 .subckt lift_delay VDD VSS SAMPLE LIFT
 
 * Invert the sampling clock with a slow rise
-* The slow node crosses mid-supply 3.3 ns after the sampling edge at ss_cold and 1.7 ns at
-* ff_hot, after both switch gates are at VSS (0.65 ns and 0.35 ns).
+* The lift follows once both switch gates are at VSS (0.65 ns after the sampling edge at ss_cold,
+* 0.35 ns at ff_hot), and no later than needed. Until it lands, a plate sampled at a 0 V pin sits
+* a few millivolts below VSS with the comparator's drains at VDD, more than 1.32 V at ff_hot.
 XMPSLOW SLOW SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=0.5u   $ starved rise sets the delay
 XMNSLOW SLOW SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ fast fall, the lift drops at once in track
-XCSLOW SLOW VSS cap_cmim w=4u l=4u                        $ 25 fF delay load
+XCSLOW SLOW VSS cap_cmim w=2.2u l=2.2u                    $ 7.6 fF delay load
 
 * Square the edge and drive the lift drivers
 XMPSHARP SHARP SLOW VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -25,6 +25,13 @@ XMP4 QB Q VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 XMN3 QB reset_n stack_qb VSS sg13_lv_nmos w=0.6u l=0.13u
 XMN4 stack_qb Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
+* Tie each stack node to VSS while its top device is off
+* Left floating, the node follows set_n and QB falling together to -0.21 V and holds there for the
+* rest of the half period, which puts 1.46 V across the top device at ff_hot. The tie turns on
+* one inverter before the top device turns off.
+XMNTQ stack_q set VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, only holds the node
+XMNTQB stack_qb reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * Wire-load estimates, route to the bridge
 CWQ Q VSS 5f
 CWQB QB VSS 5f

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D7, and a review of the signed-off converter and of the work beyond the specification added S1 to S7 and B1. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D7, a review of the signed-off converter and of the work beyond the specification added S1 to S7 and B1, and a review of the backed-out lift added S13 to S16. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,18 +100,18 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - D7
      - The held level depends on the plates' level before the track, because the boost charge at the start of a track follows it. A sample after +0.9 V differs from one after -0.9 V by 0.33 mV, and the first conversion after reset by about 0.26 mV.
      - minor
-     - None. The model has no term for it, and it is listed (``sampling_memory``).
+     - None. The new switch has no floating negative node, but its gate's level in track still depends on the previous plate by about 40 mV, and the first sample after reset lies 0.3 to 0.6 mV off the second at ff_hot. The model has no term for it, and it is listed (``sampling_memory``).
      - The transfer run's frame checks and the convert bench's first conversion.
    * - S1
      - The sampling switch holds its gate and a kicked node about 0.27 V below VSS through every hold, so nine thin-oxide devices hold about 1.59 V at ff_hot, above the 1.32 V supply maximum and the kit's 1.5 V.
      - serious
-     - Open. A redesign that discharged the gate to VSS through a cascode, with the held plates lifted by the MSB set's VREF half, was built and run, but the lifted top plate near 1.2 V leaked 1.5 mV after decision 1 at ff_hot and the model's DNL reached 0.883 LSB there, so it is not in the converter (``doc/failures.md``).
-     - Not covered. ``device_stress`` and ``switch_stress`` are listed in ``signoff/pending``.
+     - The gate discharges to VSS through a cascode in two steps, nothing goes below VSS, and the held plates are lifted by one 64-unit half once the gates are down (README, "Sampling switch and lift"). Judging every device of the core also found the drivers, the latch and the comparator's clock stack beyond the rails, each mended (``doc/failures.md``).
+     - The rows ``switch_stress_held``, ``switch_stress_peak`` and ``switch_stress_overrange`` at every corner, and ``make crossings``.
    * - S2
      - SAMPLE was NOR2 of two bits of a binary counter, and the driver words were decoded from it. On the 7 to 8 step SAMPLE could pulse for about 0.1 ns while the plates held the residue, and the MSB set could return to its start level for as long. Neither d_cosim nor STA shows such a pulse.
      - serious
      - Every output of ``rtl/sar_controller.sv`` (SAMPLE, COMPARE, DRVP, DRVN, CODE, VALID, SWAP) leaves from a flip-flop. The next value of each is computed from the next cycle's state and registered.
-     - The ``controller_bench`` row compares DRVP and DRVN with ``hagstone.model.driver_words()`` in every bit cycle and with the track pattern in every track cycle. The ``controller_registered`` row traces every output port of the routed netlist through buffers back to a flip-flop (a synthesis of the earlier RTL gave 66 of 77 outputs unregistered).
+     - The ``controller_bench`` row compares DRVP and DRVN with ``hagstone.model.driver_words()`` in every bit cycle and with the start pattern in every track cycle. The ``controller_registered`` row traces every output port of the routed netlist through buffers back to a flip-flop (a synthesis of the earlier RTL gave 66 of 77 outputs unregistered).
    * - S3
      - The comparator fired in every cycle and reset on the edge that opens the switches. The sampling edge came 2.57 ns after CLK only through the bridges' default 1 ns delays, and a real controller opens the switch 0.5 to 1 ns after the edge, inside the reset kick (D5).
      - moderate
@@ -135,10 +135,30 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S4
      - The hold-droop window starts 10 ns after the sampling edge, and at ff_hot up to 0.07 LSB of drift falls before it.
      - moderate
-     - Open. A window from the gates' turn-off was tried with the redesigned switch and took in the turn-off tail (``doc/failures.md``).
-     - Not covered. ``hold_droop_window`` is listed in ``signoff/pending``.
+     - The hold run reads each plate from the lift instant on (S16), and the sampled-error run reads it just after that instant (S15), so no interval falls between them.
+     - ``hold_droop`` at every corner and crossing.
    * - B1
      - With the gate discharged to VSS through a cascode whose source floats in track, the cascode holds 1.34 to 1.50 V at +1.0 V in.
      - serious
-     - In the redesign a PMOS held the cascode's source at VDD through track. The redesign is not in the converter (S1).
-     - Not covered, since the landed switch has no such cascode. ``switch_stress`` is listed.
+     - A 0.3 um PMOS holds the cascode's source at VDD through track. A one-step discharge still put 1.67 to 1.92 V across the cascode at the sampling edge, so the gate now discharges in two steps.
+     - ``switch_stress`` at every corner with +1.0 V in and a pin at VDD.
+   * - S13
+     - With the lift, a plate held still near 1.2 V for ten decisions with the comparator clocked lost 1.5 mV at ff_hot, through the input pair's gate current, and the model's DNL reached 0.883 LSB. No conversion holds a plate there, since decision 1 moves it 0.25 V toward the common mode.
+     - serious
+     - The lift is one 64-unit half (about 0.11 V), and the hold run moves the bottom plates through the ten decisions of its code with the comparator clocked. The model interpolates that run's losses against plate level.
+     - ``hold_droop`` at every corner and crossing, with plates sampled at 0.03 V and 0.97 V.
+   * - S14
+     - A lifted plate holds the pin plus the lift until decision 1, so a pin at VDD puts about 1.57 V on the output device and the comparator's input with a 0.25 V lift.
+     - serious
+     - The lift is about 0.11 V. The stress run takes both pins at VSS and one pin at VDD, held to 1.5 V at any instant, and the README says which pins keep the devices within 1.32 V.
+     - ``switch_stress_overrange`` at every corner.
+   * - S15
+     - The sampled-error run read an unlifted plate 31 ns after the edge, where the off current of a plate near VSS adds its own third harmonic, and a model that also integrated it from the edge would count it twice.
+     - serious
+     - ``hagstone/sampling.py`` times the core's lift from the same SAMPLE and reads the plate 3 ns after the lift instant, once the switch's turn-off step is over. The hold run counts the off current from the lift instant, so about 2 uV is counted twice.
+     - ``tests/test_sampling.py`` (a step after the read stays out, a missing lift fails) and ``switch_third_harmonic`` at every corner.
+   * - S16
+     - A hold bench that judges a moving plate against an expected path needs every move right to 0.1%, while the capacitance a hand-made expectation leaves out is about 1.6% of the plate.
+     - serious
+     - ``hagstone/hold.py`` reads each plate at a reset phase once the lift has settled and again after returning every bottom plate to the post-lift pattern, so no capacitance ratio enters the loss.
+     - ``hold_droop`` and ``tests/test_hold.py``, whose known record catches a factor of 2 and a swapped sign.

@@ -26,8 +26,10 @@ MAX_STEP_NS = 10.0
 WARM_UP = 1
 
 # Spread the samples over the tone
-SAMPLES = 25
-TONE_CYCLES = 12
+# At ff_hot the sampling delay steps from 0.56 ns above 0.6 V to 1.3 ns near 0 V, and no basis of
+# the twelve terms that 25 samples allow followed it within the residual limit.
+SAMPLES = 37
+TONE_CYCLES = 18
 AMPLITUDE_V = 0.5
 SOURCE_OHM = 50.0
 
@@ -38,10 +40,11 @@ LOG = "sampling.log"
 
 # Fit terms as powers of the scaled level and the scaled slope
 # Only odd powers of the slope can be told apart from the level on one tone, since the slope's
-# square follows the level there. The level enters as the square root of level plus 50 mV,
-# which follows the bend of the error near VSS at ff_hot.
-FIT_TERMS = tuple((power, 0) for power in range(6)) + tuple((power, 1) for power in range(6))
-LEVEL_KNEE_V = 0.05
+# square follows the level there. The level enters as the square root of level plus 0.35 V,
+# which follows the step in the sampling delay below about 0.3 V at ff_hot. Seventeen terms on
+# 37 samples still leave a 50 uV slip of any one sample above the residual limit.
+FIT_TERMS = tuple((power, 0) for power in range(9)) + tuple((power, 1) for power in range(8))
+LEVEL_KNEE_V = 0.35
 
 # Refuse a fit that misses a record by more than 20 uV
 # Healthy runs leave up to about 8 uV at ff_hot, and a solver slip moves one sample by tens of uV.
@@ -56,6 +59,12 @@ SOURCE_LIMIT_V = 20e-6
 
 # Look for the lift's rise this long after each edge
 LIFT_SEARCH_NS = 20.0
+
+# Read the plate this long after the lift instant
+# At ff_hot the plate still steps by about 0.46 mV in the nanosecond after the lift instant, at
+# every level, as the switch's middle node rises. The hold run counts the off current from the
+# lift instant, so these 3 ns are counted twice, about 2 uV.
+READ_AFTER_LIFT_NS = 3.0
 
 
 class SamplingRunError(RuntimeError):
@@ -223,14 +232,14 @@ def read_samples(path, vcm, samples=SAMPLES):
     if time_s[-1] < stop_s - EDGE_NS * 1e-9:
         raise SamplingRunError(f"{path}: the transient stopped early at {time_s[-1] * 1e9:.1f} ns of {stop_s * 1e9:.1f} ns")
 
-    # Read the source at each edge and the plate where the lift starts
+    # Read the source at each edge and the plate just after the lift starts
     # The converter's plate moves with the lift from there, and the model's hold terms take over.
     edges = sample_times(samples)
     lifts = lift_times(time_s, lift, edges)
     levels = np.interp(edges, time_s, source)
     tracked = np.interp(edges - TRACK_READ_NS * 1e-9, time_s, plate)
-    held = np.interp(lifts, time_s, plate)
-    settled = np.interp(lifts + HOLD_READ_NS * 1e-9, time_s, plate)
+    held = np.interp(lifts + READ_AFTER_LIFT_NS * 1e-9, time_s, plate)
+    settled = np.interp(lifts + (READ_AFTER_LIFT_NS + HOLD_READ_NS) * 1e-9, time_s, plate)
     expected, slopes = tone(edges, vcm, samples)
 
     # Check the source against the tone it was given

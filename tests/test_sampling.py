@@ -20,14 +20,16 @@ LIFT_DELAY_NS = 3.0
 def write_record(path, error=known_error, after_lift_v=0.0):
     """A wrdata record in which the plate tracks the tone and holds level plus error after each edge.
 
-    The lift rises LIFT_DELAY_NS after each edge, and the plate steps by after_lift_v 1 ns later.
+    The lift rises LIFT_DELAY_NS after each edge, and the plate steps by after_lift_v once the read
+    after the lift is over.
     """
     edges = sampling.edge_times()
 
     # Put a row on every read time and one each nanosecond
     grid = np.arange(0.0, sampling.stop_time() + 0.5e-9, 1e-9)
+    after = LIFT_DELAY_NS + sampling.READ_AFTER_LIFT_NS
     reads = np.concatenate([edges - sampling.TRACK_READ_NS * 1e-9, edges, edges + LIFT_DELAY_NS * 1e-9,
-                            edges + (LIFT_DELAY_NS + sampling.HOLD_READ_NS) * 1e-9])
+                            edges + after * 1e-9, edges + (after + sampling.HOLD_READ_NS) * 1e-9])
     time_s = np.unique(np.concatenate([grid, reads, reads + 0.1e-9]))
     source, _ = sampling.tone(time_s, VCM)
 
@@ -38,7 +40,7 @@ def write_record(path, error=known_error, after_lift_v=0.0):
     for edge, level, slope in zip(edges, levels, slopes):
         hold = (time_s >= edge) & (time_s < edge + (sampling.CONVERSION_NS - sampling.TRACK_NS) * 1e-9)
         plate[hold] = level + error(level, slope)
-        plate[hold & (time_s > edge + (LIFT_DELAY_NS + 1.0) * 1e-9)] += after_lift_v
+        plate[hold & (time_s > edge + (LIFT_DELAY_NS + sampling.READ_AFTER_LIFT_NS + 1.0) * 1e-9)] += after_lift_v
         lift[hold & (time_s > edge + LIFT_DELAY_NS * 1e-9)] = 1.2
     np.savetxt(path, np.column_stack([time_s, source, time_s, plate, time_s, lift]), fmt="%.12e")
     return path
@@ -109,11 +111,12 @@ def test_error_is_vectorised():
     assert np.ndim(sampled.error(0.5, 0.0)) == 0
 
 
-def test_implausible_residual_fails():
+@pytest.mark.parametrize("sample", range(sampling.SAMPLES))
+def test_implausible_residual_fails(sample):
     levels, slopes = sampling.tone(sampling.sample_times(), VCM)
     errors = known_error(levels, slopes)
-    errors[5] += 50e-6
-    print("test_sampling: one sample moved by 50 uV", flush=True)
+    errors[sample] += 50e-6
+    print(f"test_sampling: sample {sample} moved by 50 uV", flush=True)
     with pytest.raises(SamplingRunError, match="misses a record"):
         fit(levels, slopes, errors)
 
@@ -200,8 +203,8 @@ def test_drivers_hold_the_track_pattern():
     print("test_sampling: both sets sit in state 0's start pattern, the lift piece at VSS", flush=True)
 
 
-def test_plate_is_read_at_the_lift_instant(tmp_path):
-    # A 0.3 mV step 1 ns after the lift stays out of the sampled error
+def test_plate_is_read_just_after_the_lift_instant(tmp_path):
+    # A 0.3 mV step after the read stays out of the sampled error
     path = write_record(tmp_path / "stepped.dat", after_lift_v=0.3e-3)
     levels, slopes, errors = read_samples(path, VCM)
     print(f"test_sampling: errors {errors.min() * 1e3:.4f} to {errors.max() * 1e3:.4f} mV with a step after the lift",

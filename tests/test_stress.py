@@ -193,17 +193,22 @@ def test_bench_words_follow_the_controller():
         assert np.array_equal(moves[-1][1], start_levels(following))
 
 
-def test_bench_cases_put_the_over_range_pin_last():
+def test_bench_cases_put_the_over_range_pins_last():
     from benches import switch_stress
 
     conversions = switch_stress.cases(1.32, 0.5)
     judged = [case[4] for case in conversions]
     print(f"test_stress: cases {[case[0] for case in conversions]}", flush=True)
-    assert judged[-1] == switch_stress.OVER_RANGE
-    assert all(item == switch_stress.IN_RANGE for item in judged[:-1])
-    assert conversions[-1][1] == 1.32 and conversions[-1][2] == 0.0
-    assert ("vss", 0.0, 0.0) == conversions[-2][:3]
-    assert {case[0] for case in conversions} == {"zero", "plus", "vss", "vdd"}
+    assert judged[-2:] == [switch_stress.OVER_RANGE] * 2
+    assert all(item == switch_stress.IN_RANGE for item in judged[:-2])
+    assert conversions[-1][1:3] == (1.32, 0.0)
+    assert conversions[-2][1:3] == (0.0, 0.0)
+    assert {case[0] for case in conversions} == {"zero", "plus", "minus", "vss", "vdd"}
+
+    # Keep every in-range case at the common mode
+    for _, plus, minus, _, range_name in conversions:
+        if range_name == switch_stress.IN_RANGE:
+            assert plus + minus == pytest.approx(1.0)
 
     # Step each pin at the start of its conversion's track
     text = switch_stress.level_pwl([case[1] for case in conversions])

@@ -67,10 +67,10 @@ The measured full scale falls about 1.7% short of 2 Vpp, because the top-plate p
 | unit count of each piece | read from the netlist through its hierarchy |
 | unit sigma | 500 kit units with the header's cap section replaced by its mismatch twin, 0.68% at every corner |
 | held level and DAC attenuation | `hagstone/transfer.py`: the whole core samples -0.9, -0.3, +0.3 and +0.9 V and moves to each level's code pattern, at reltol 1e-4 |
-| sampled error against level and slope | `hagstone/sampling.py`: a 480 kHz tone through one switch onto a whole array side and the comparator, 25 samples |
+| sampled error against level and slope | `hagstone/sampling.py`: a 486 kHz tone through one switch onto a whole array side and the comparator, 37 samples, each read 3 ns after the core's lift instant |
 | comparator noise and offset | `benches/comparator_noise.sp` (a .noise estimate) and `benches/comparator_offset.sp` |
 | settling residue | `benches/dac_settle.sp`, taken as one pole that meets its settling time |
-| hold drift against plate level | `benches/hold_droop.sp` with the plate at 0.03 and 0.25 V |
+| hold loss against plate level | `hagstone/hold.py`, the hold run of the `hold_droop` bench, with plates sampled at 0.03 and 0.97 V and lifted |
 
 The model (`hagstone/model.py`) draws each piece as the sum of its own units at the measured sigma, adds kT/C and comparator noise to every decision, and runs the controller's switching with both swap states and their start levels. DNL comes from code density on a ramp of 262144 points with rotation active (about 245 hits a code), and SNDR and SFDR from a coherent 4096-point record of 2003 cycles at -1 dBFS. Each figure is the worst of 100 fixed seeds. The bench refuses a zero or implausible unit sigma and stops when any block run fails. It took 493, 452 and 478 s of CPU at tt, ss_cold and ff_hot in `make model` of 2026-12-24.
 
@@ -130,13 +130,30 @@ The core (`design/sar_core.spice`) also carries SAMPLE, COMPARE, DRVP[31:0], DRV
 
 ## Start-up and stability
 
-The converter has no feedback amplifier and no bias circuit, so no stability or start-up row applies. Its only stored states are the boost capacitors and the kicked gate node of each sampling switch, and the controller. The convert bench is the start-up run. It ramps the supply from zero, holds reset for one conversion, and judges the first conversion after reset (the -0.9 V level, an end point of the fit) at every corner.
+The converter has no feedback amplifier and no bias circuit, so no stability or start-up row applies. Its only stored states are the boost capacitors and middle nodes of the sampling switches, and the controller. The convert bench is the start-up run. It ramps the supply from zero, holds reset for one conversion, and judges the first conversion after reset (the -0.9 V level, an end point of the fit) at every corner.
 
-## Sampling switch in hold
+## Sampling switch and lift
 
-Each switch samples through two NMOS devices in series on one bootstrapped gate. In hold the middle node is pulled to VDD, and the gate is discharged onto a local node that a 110 fF capacitor kicks about 0.25 V below VSS once the gate is down. Both devices then hold at a negative gate voltage, so a plate sampled near VSS does not leak away at ff_hot. The row `hold_droop` of `signoff/hagstone_sar.toml` holds a plate sampled at 0.03 V for 9.5 periods with its input swinging across the range, and limits its drift to 0.25 LSB at every corner. Its window still starts 10 ns after the sampling edge, with the comparator held in reset.
+Each switch samples through two NMOS devices in series on one bootstrapped gate (`design/bootstrap_switch.spice`). In hold the gate discharges to VSS through a 16 um cascode whose gate sits at VDD, first through a weak device and two gates later through a strong one, so the cascode never holds more than its share. A small PMOS holds the cascode's source at VDD through track, and the 390 fF boost capacitor recharges to VDD in hold. Two diodes hold the middle node at about 0.7 V in hold. Nothing in the switch goes below VSS.
 
-The kicked node puts up to 1.60 V across some device terminals at ff_hot, above the 1.32 V that the devices may hold. A redesign within those ratings was built and run in this round but is not in the converter, and `signoff/pending` lists it (`device_stress`). It discharged the gate to VSS through a cascode and lifted the held plates by the MSB set's VREF half once the switch gates were down, as the plan proposes. The lift lets the highest plate reach about 1.2 V, and at ff_hot that plate then fell by about 1.5 mV between decision 1 and the last decision, with the redesigned switch and with this one alike. The model's DNL row then reached 0.883 LSB at ff_hot against 0.5 (`doc/failures.md`). A plain discharge to VSS without the lift leaks too much, because a 16 um by 0.13 um output device at Vgs = 0 carries 38 nA at ff_hot, and a longer device leaks more in this kit, not less (104 nA at 0.2 um, 216 nA at 0.5 um).
+With the gate at VSS, a plate held near VSS would leak through the output device at ff_hot (25 nA at 0.03 V). The core therefore lifts both held plates once the switch gates are down. Pieces 0 and 23, the 64-unit VREF halves of the MSB set in swap states 0 and 1, have gated drivers (`design/lift_driver.spice`) that hold them at VSS while SAMPLE is high, whatever the controller asks. `design/lift_delay.spice` releases them 0.66 ns after the sampling edge at ff_cold_high and 1.58 ns at ss_cold, after both gates are below 10 mV (0.28 and 0.61 ns). Both plates then rise by about 0.11 V, and a plate sampled at 0.03 V leaks about 1 nA until decision 1 moves it further up. The controller's words are unchanged, and the common-mode step moves no code. The comparator sits at about 0.61 V of common mode, where its benches run.
+
+| figure | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|
+HOLD_ROW
+STRESS_HELD_ROW
+STRESS_PEAK_ROW
+STRESS_OVER_ROW
+H3_ROW
+| Ron over 0 to 1 V | | 126 to 252 ohm | | below 500 ohm at ss_cold | `signoff sim benches/switch_char.toml switch_ron --corner ss_cold` |
+
+The row `hold_droop` converts a plate sampled at 0.03 V and one at 0.97 V through the ten decisions of their code with the comparator clocked, as in the converter. It reads each plate in a reset phase of cycle 4 once the lift has settled, returns every bottom plate to the post-lift pattern after decision 10, and reads again at the same phase of cycle 14. The difference is the charge lost, with no capacitance ratio in it. The off current from the lift instant to the first read is added at the plate's rate before that read. The model takes the same run's losses against plate level.
+
+`benches/switch_stress.py` converts 0 V and +1.0 V in, each in both swap states, -1.0 V, both pins at VSS and one pin at VDD, on the whole core with its extracted array, and judges every MOS device of the core. It counts Vgs, Vgd and Vds, and Vgb while the device is off, and reports the largest value held for 1 ns or longer and the largest at any instant, with the device and the pair. The inputs within full scale are held to 1.32 V and 1.5 V. Both pins at VSS leave the common-mode range, and one pin at VDD leaves full scale, so those two are held to 1.5 V at any instant only. Note that at ff_hot VDD itself is 1.32 V, so a device across the rails sits at that limit.
+
+The comparator's input devices set the limit in several places. A plate tracking a 0 V pin has the comparator's integration nodes at VDD in reset, which is 1.32 V gate to drain at ff_hot. With both pins at VSS, decision 1 takes one plate to about -0.14 V, which puts 1.45 V on the input device for a cycle. With one pin at VDD, the lifted plate reaches about 1.43 V until decision 1. Keep both pins within 0 V to VDD, and the common mode within the full-scale range, in your application.
+
+The sampled error of a full-scale tone misses its -80 dBc third-harmonic aim at tt and ff_hot. At ff_hot the boost is 1.03 to 1.11 V, so for inputs below about 0.3 V the boosted gate sits below VDD in track, and both the charging PMOS and the cascode feed it from VDD. The gate's overdrive then grows toward 0 V in, and the sampled level bends by about 2 mV. Three attempts to block those paths are recorded in `doc/failures.md`, and the row stands in `signoff/pending`.
 
 ## Drawn unit array
 

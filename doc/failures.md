@@ -242,3 +242,54 @@ Fix: chgtol 1e-16, as in the sampling run.
 
 Cause: between 18 and 28 ns after the sampling edge both plates rise 0.43 to 0.57 mV/us at every corner, ss_cold included, with either switch. At -40 C that is not off current. Reading at 25 ns in place of 28 ns moved each plate's loss by 9 to 10 uV at ff_hot.
 Fix: none yet. The hold bench adds the loss from the lift instant to its first read at that rate, 11 to 28 uV, and the source of the creep is not found.
+
+## Discharge cascode held 1.9 V at the sampling edge
+
+Cause: the source of the gate-discharge cascode fell to VSS faster than the gate did, which put 1.67 to 1.92 V across the cascode for a moment at ff_hot and ss_cold with +1.0 V in or a pin at VDD.
+Fix: the gate discharges in two steps, a weak 0.6u device and then a strong 3u device two gates later, through a 16u cascode, and the boost capacitor is 390 fF instead of 730 fF. The cascode reaches 1.46 V at most, at ss_cold with a pin at VDD.
+
+## Stack node of the boost gate fell below VSS
+
+Cause: CK's device sat at the top of the NAND stack that makes BOOST, so the stack node floated and followed CK's fall to -0.18 V, and its device held 1.38 V.
+Fix: the late input, CKD, is at the top of the stack.
+
+## Lift plate kicked above VREF at the start of track
+
+Cause: the boost raised the top plate while the lift driver still held its plate at VREF, and the driver's output NMOS reached 1.50 V drain to source at ff_hot.
+Fix: the boost starts only after CKD, and the lift driver's gating stage is stronger. The lift cells peak at 1.35 V.
+
+## Middle node at VDD overstressed the output device
+
+Cause: with both pins at VSS, decision 1 takes a plate to about -0.14 V, which puts about 1.46 V across the output device with the middle node at VDD (hand calculation). At the start of track the middle node also followed the rising gate to 2.3 V.
+Fix: two diodes hold the middle node at about 0.7 V at ff_hot in hold, with 38 fF on it.
+
+## Latch stack node below VSS
+
+Cause: in each NAND of the SR latch, set_n and QB fall together when the latch flips, and the floating node between the two NMOS devices went to -0.21 V and stayed there for the half period. The top device then held 1.41 V drain to source at tt and 1.46 V at ff_hot (switch_stress, which now judges every device of the core).
+Fix: a minimum NMOS ties each stack node to VSS while its top device is off, driven from the input inverter one stage earlier. Swapping the two inputs of the stack moves the problem to the repeated decision, so that was not done.
+
+## Comparator clock stack above VDD
+
+Cause: COMPARE falls on a rising edge while CLK is high, so the top PMOS of the gated clock buffer turned off last with the stack node at VDD, and its gate kicked the node 0.16 V above VDD for the half period. XMBP held 1.36 V drain to source at tt. Tying the node to the gated clock left 1.323 V at ff_hot, since the clock node dips 3 mV below VSS as CLK rises.
+Fix: a minimum NMOS on the inverted enable ties the stack node to VSS while the comparator is disabled.
+
+## Plate below VSS until the lift
+
+Cause: a plate sampled at a 0 V pin sits about 12 mV below VSS after the switch opens, from its turn-off charge, while the comparator's integration nodes sit at VDD in reset. With the lift 1.75 ns after the edge at ff_hot, the input device held 1.3325 V gate to drain for longer than 1 ns.
+Fix: the lift delay's load is 7.6 fF instead of 25 fF, so LIFT crosses mid-supply 0.66 ns after the edge at ff_cold_high and 1.58 ns at ss_cold, still after both gates are below 10 mV (0.28 and 0.61 ns).
+
+## Third harmonic of the sampled error (open)
+
+Cause: at ff_hot the boost is only 1.03 to 1.11 V against a 1.32 V supply, so for inputs below about 0.3 V the boosted gate sits below VDD in track. XMPCHG feeds the boost capacitor's top plate from VDD and the cascode feeds the gate from its source, which the PMOS holds at VDD. The gate's Vgs rises from 1.02 V at 0.5 V in to 1.22 V at 0 V, and the extra channel charge bends the sampled level by about 2 mV at 0 V. The third harmonic of a full-scale tone is -78.7 dBc at tt, -66.4 dBc at ff_hot and -93.5 dBc at ss_cold (switch_tone), against -80 dBc.
+Attempts, each backed out: a single-step discharge with the middle node at VDD gave -81.6 dBc at tt but put 1.6 to 1.9 V on the cascode. A clocked PMOS in series with XMPCHG and an NMOS in the cascode's holder put 1.83 V gate to drain on the new PMOS with +1.0 V in, 2.11 V with a pin at VDD, and still gave only -74.7 dBc at ff_hot. A 4u by 0.5u XMPCHG left Vgs at 1.21 V for 0 V in, about -64.6 dBc by estimate. A cascode gate held at VDD in hold and kicked down from CKB in track was coupled up to 1.87 V by the rising gate.
+Fix: none yet. The cascode's gate needs a driven level in track between about 0.85 and 1.05 V at ff_hot and 0.6 and 0.85 V at ss_cold, so that it stays off below the gate's lowest level and within 1.32 V of its highest, and the charging path needs blocking as well. The row `switch_third_harmonic` stands in `signoff/pending`.
+
+## Sampled-error fit missed the new switch at ff_hot
+
+Cause: at ff_hot the new switch's sampling delay steps from 0.56 ns above 0.6 V to 1.3 ns near 0 V, where the boosted gate sits below VDD. The fit of 12 terms on 25 samples missed a record by 34.9 uV against its 20 uV limit, so the model bench stopped. Reltol 1e-4 (35.7 uV), a 2 ns maximum step (33.0 uV), a read averaged over 3 ns, and a tone of 24 cycles that puts each sample beside the last in phase (37.1 uV) all left it there, so it is neither solver scatter, ringing on the reference nor sampling memory. No basis of 12 terms or fewer came below 20.0 uV.
+Fix: 37 samples of an 18-cycle tone, nine level terms and eight slope terms, with the level taken as the square root of level plus 0.35 V. The records fit to 8.4 uV at ff_hot and 4.6 uV at tt, and a 50 uV slip of any one sample still leaves at least 22.8 uV, which a test case per sample checks. The run takes about 130 s of CPU instead of 95 s.
+
+## Sampled plate read on the switch's turn-off step
+
+Cause: with the lift 0.86 ns after the edge at ff_hot, the plate of the sampled-error run still stepped by about 0.46 mV in the nanosecond after the lift instant, at every level, as the middle node rose, and the run's hold check stopped the model bench.
+Fix: the run reads the plate 3 ns after the lift instant. The hold run counts the off current from the lift instant, so about 2 uV is counted twice.
