@@ -23,25 +23,31 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.57 | 0.43 | at most 2 LSB | transistors, extracted array | final |
-| convert.power_uw, VDD only | 3.77 | 3.05 | 5.25 | at most 30 uW at tt | transistors, extracted array | final |
-| convert.vref_uw, the reference | 3.76 | 3.92 | 3.72 | none | transistors, extracted array | final |
-| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 1 | 0 | at most 1 LSB | model and transistors | final |
-| convert.full_scale_vpp | 1.967 | 1.967 | 1.963 | 2 Vpp specified | transistors, extracted array | final |
-| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.403 | 0.400 | 0.436 | at most 0.5 LSB | model | final |
-| model.sndr_db, -1 dBFS near 490 kHz, worst of 100 seeds | 57.89 | 57.95 | 57.59 | at least 56 dB (59 dB stretch) | model | final |
-| model.sfdr_db, the same tone | 62.07 | 62.16 | 62.12 | 72 dB stretch | model | final |
-| comparator_noise.vn_rms_mv, estimate from .noise | 0.153 | 0.113 | 0.198 | at most 0.5 mV rms | schematic | final |
-| comparator_offset.vos_mv, sigma of 30 seeds, each decision after an opposite 250 mV one | 2.99 | 2.87 | 3.20 | at most 6 mV | schematic | final |
-| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | | 4.12 | | at most 35 ns at ss_cold | extracted array | final |
-| hold_droop.drift_lsb, plate sampled at 0.03 V, the project's own row | 0.042 | 0.036 | 0.137 | at most 0.25 LSB | transistors, extracted array | final |
-| controller_bench.failures | 0 | | | 0 | logic simulation | final |
-| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | final |
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.43 | 0.57 | at most 2 LSB | transistors, extracted array | round3 |
+| convert.power_uw, VDD only | 3.93 | 3.09 | 5.63 | at most 30 uW at tt | transistors, extracted array | round3 |
+| convert.vref_uw, the reference | 4.86 | 4.99 | 5.15 | none | transistors, extracted array | round3 |
+| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 0 | 1 | at most 1 LSB | model and transistors | round3 |
+| convert.full_scale_vpp | 1.967 | 1.967 | 1.959 | 2 Vpp specified | transistors, extracted array | round3 |
+| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.395 | 0.379 | 0.460 | at most 0.5 LSB | model | round3 |
+| model.sndr_db, -1 dBFS near 490 kHz, worst of 100 seeds | 58.47 | 58.57 | 57.94 | at least 56 dB (59 dB stretch) | model | round3 |
+| model.sfdr_db, the same tone | 63.81 | 63.58 | 63.58 | 72 dB stretch | model | round3 |
+| model.sampled_h3_dbc, full-scale tone, the project's own row | -78.45 | -92.45 | -69.44 | at most -80 dBc | one switch on an array side, transistors | round3 |
+| comparator_noise.vn_rms_mv, estimate from .noise, at 0.61 V common mode | 0.160 | 0.117 | 0.205 | at most 0.5 mV rms | schematic | round3 |
+| comparator_offset.vos_mv, sigma of 30 seeds, at 0.61 V common mode | 2.97 | 2.84 | 3.14 | at most 6 mV | schematic | round3 |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | | 5.90 | | at most 35 ns at ss_cold | extracted array | round3 |
+| hold_droop.drift_lsb, larger plate loss from the lift through ten decisions, the project's own row | 0.032 | 0.005 | 0.110 | at most 0.25 LSB | transistors, extracted array | round3 |
+| switch_stress.held_v, the project's own row | 1.208 | 1.187 | 1.322 | at most 1.32 V | transistors, extracted array | round3 |
+| switch_stress.peak_v, the project's own row | 1.309 | 1.362 | 1.430 | at most 1.5 V | transistors, extracted array | round3 |
+| switch_stress.overrange_peak_v, the project's own row | 1.468 | 1.437 | 1.496 | at most 1.5 V | transistors, extracted array | round3 |
+| controller_bench.failures | 0 | | | 0 | logic simulation | controller |
+| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | controller |
 | controller_flow.route_violations, antenna, slew, capacitance and fanout violations, unregistered_outputs | 0 each | | | 0 | stock OpenROAD flow | final |
 | controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.501, 0.208 | | | at least 0 | stock OpenROAD flow | final |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The run "final" is `signoff sim signoff/hagstone_sar.toml convert model hold_droop dac_settle comparator_noise comparator_offset controller_bench controller_reset controller_flow -j 8` of 2026-12-24 on the work tree of the last commit's circuits. The cdac_array row comes from the clean-clone CI of 2026-12-24 before this round, whose array is unchanged. A whole `.ci/run` was not run on a clean clone after this round's changes. Run "final" bridged the controller with delays read from a routing of the controller before its last change, which removed a track-phase decode; `benches/controller_delays.toml` was then written again from run "final"'s own routing, and its arrivals moved by at most 31 ps.
+The run "round3" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round3` of 2026-12-24 on the circuits of the last commit. The run "controller" is `signoff sim signoff/hagstone_sar.toml controller_bench controller_reset` of the same day, after the controller bench took the lift's pieces. The controller's RTL and its flow did not change in this round, so the flow figures are those of the previous round's run "final", and the clean-clone CI run named under "Run times" repeats them all.
+
+The held stress at ff_hot and the switch's third harmonic at tt and ff_hot are missed, and both stand in `signoff/pending` with their causes. The section "Sampling switch and lift" explains them.
 
 The registered controller, the gated comparator and the flow's delays in the bridges took the VDD power down by a quarter. The same bench before the change, on the circuits of the previous release with the reference's current added to it, gave these figures.
 
@@ -140,11 +146,11 @@ With the gate at VSS, a plate held near VSS would leak through the output device
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
-HOLD_ROW
-STRESS_HELD_ROW
-STRESS_PEAK_ROW
-STRESS_OVER_ROW
-H3_ROW
+| hold_droop.drift_lsb | 0.032 | 0.005 | 0.110 | at most 0.25 LSB | round3 |
+| switch_stress.held_v, within full scale | 1.208 | 1.187 | 1.322 | at most 1.32 V | round3 |
+| switch_stress.peak_v, within full scale | 1.309 | 1.362 | 1.430 | at most 1.5 V | round3 |
+| switch_stress.overrange_peak_v, both pins at VSS or one at VDD | 1.468 | 1.437 | 1.496 | at most 1.5 V | round3 |
+| model.sampled_h3_dbc, third harmonic of a full-scale tone | -78.45 | -92.45 | -69.44 | at most -80 dBc | round3 |
 | Ron over 0 to 1 V | | 126 to 252 ohm | | below 500 ohm at ss_cold | `signoff sim benches/switch_char.toml switch_ron --corner ss_cold` |
 
 The row `hold_droop` converts a plate sampled at 0.03 V and one at 0.97 V through the ten decisions of their code with the comparator clocked, as in the converter. It reads each plate in a reset phase of cycle 4 once the lift has settled, returns every bottom plate to the post-lift pattern after decision 10, and reads again at the same phase of cycle 14. The difference is the charge lost, with no capacitance ratio in it. The off current from the lift instant to the first read is added at the plate's rate before that read. The model takes the same run's losses against plate level.
@@ -186,13 +192,16 @@ Every seed met the 2 LSB of the convert rows in `make mc` of 2026-12-24, with th
 
 An earlier `make mc` of 2026-12-23, with a 4 ns maximum step, lost seed 4 at ss_cold and at ff_hot. ngspice stopped with 'timestep too small' at 9.157 us, a falling clock edge of the comparator in the track phase of the +1.0 V conversion. Its other 18 seeds gave 0 to 1.00 LSB. The bench's step is now capped at 2 ns, and `doc/failures.md` records the case.
 
-The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wcs passives, and ss_cold with bcs passives (`benches/crossings.toml`). Every row held at each of them in `make crossings` of 2026-12-23. The extracted array served the settle row.
+The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wcs passives, ss_cold with bcs passives, and ff at 1.32 V and -40 C (`benches/crossings.toml`). The table comes from `make crossings` of 2026-12-24 on the circuits of the last commit, with the extracted array. Three stress figures miss, and `signoff/pending` lists them (`crossing_stress` and the held row). At ff_cold_high the stress run stopped with 'timestep too small' on the vref node, so it gave no figure.
 
-| bench | ff_hot_low | ss_hot_high | ff_hot_passive_wcs | ss_cold_passive_bcs | limit |
-|---|---|---|---|---|---|
-| hold_droop.drift_lsb | 0.178 | 0.039 | 0.109 | 0.042 | 0.25 |
-| comparator_noise.vn_rms_mv | 0.206 | 0.179 | 0.188 | 0.119 | 0.5 |
-| dac_settle.settle_ns, extracted array | 2.88 | 3.90 | 2.93 | 3.96 | 35 |
+| bench | ff_hot_low | ss_hot_high | ff_hot_passive_wcs | ss_cold_passive_bcs | ff_cold_high | limit |
+|---|---|---|---|---|---|---|
+| hold_droop.drift_lsb | 0.114 | 0.030 | 0.094 | 0.007 | 0.043 | 0.25 |
+| switch_stress.held_v | 1.170 | 1.328 | 1.325 | 1.169 | no figure | 1.32 |
+| switch_stress.peak_v | 1.393 | 1.438 | 1.427 | 1.333 | no figure | 1.5 |
+| switch_stress.overrange_peak_v | 1.262 | 1.587 | 1.498 | 1.407 | no figure | 1.5 |
+| comparator_noise.vn_rms_mv | 0.209 | 0.187 | 0.195 | 0.127 | 0.136 | 0.5 |
+| dac_settle.settle_ns, extracted array | 3.59 | 5.82 | 3.90 | 5.43 | 3.49 | 35 |
 
 ## Sizing
 
