@@ -278,12 +278,14 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its transfer run, and beside it the settle, hold, sampled-error and unit runs, each one ngspice process. In run "final", with nine benches side by side on an 8-core machine, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its transfer run, and beside it the settle, hold, sampled-error and unit runs, each one ngspice process. In run "round3", with six benches side by side on an 8-core machine, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
 
-| corner | convert, ngspice | convert, model's block runs | model bench |
-|---|---|---|---|
-| tt | 505 s | 223 s | 774 s |
-| ss_cold | 470 s | 231 s | 722 s |
-| ff_hot | 543 s | 231 s | 745 s |
+| corner | convert, ngspice | convert, model's block runs | model bench | switch_stress | hold_droop |
+|---|---|---|---|---|---|
+| tt | 338 s | 168 s | 510 s | 179 s | about 65 s |
+| ss_cold | 317 s | 164 s | 499 s | 168 s | about 65 s |
+| ff_hot | 341 s | 175 s | 509 s | 165 s | about 65 s |
 
-The convert bench takes more CPU than before, since the bridges now carry the flow's sharp edges of 0.1 to 0.2 ns. It misses its budget, which is listed in `signoff/pending`. The last clean-clone `.ci/run` before this round took 28 min 6 s of wall time. No clean-clone run of `.ci/run` was made after this round's changes, so its wall time and CPU-minutes against the 30 minutes and 110 CPU-minutes are not measured, and a machine with fewer cores was not tried either.
+The convert bench still misses its budget, which is listed in `signoff/pending`. The driver fault reruns the model bench at ss_cold alone, through the project's row `dnl_ss_cold`.
+
+A clean clone of the last commit ran `.ci/run` under `/usr/bin/time` on 2026-12-24, with an empty HOME and CI=true on this 8-core machine. It exited 0 in 16 min 37 s of wall time and 5404 s of user and 78 s of system CPU, 91.4 CPU-minutes, against 30 minutes and 110 CPU-minutes. Its 307 pytest cases passed, `signoff/cdac_array.toml` ended in SIGNOFF PASS, and `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN with 24 of 26 rows met, the two open rows listed, and all three of its faults caught. A machine with fewer cores was not tried.
