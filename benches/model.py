@@ -49,7 +49,7 @@ def main():
     # Take the switch's third harmonic on a full-scale tone
     harmonic = model.sampled_harmonic_dbc(parameters, 3)
     print(f"model: sampled error of a full-scale {model.TONE_CYCLES_SHORT / model.TONE_SAMPLES_SHORT:.4f} MHz tone,"
-          f" third harmonic {harmonic:.2f} dBc, read at the lift instant", flush=True)
+          f" third harmonic {harmonic:.2f} dBc, read just after the lift instant", flush=True)
 
     # Count codes with rotation, and without for the record
     try:

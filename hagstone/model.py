@@ -255,10 +255,9 @@ def sampled_harmonic_dbc(parameters, harmonic=3, samples=TONE_SAMPLES_SHORT, cyc
     The tone spans the whole input range at 1 MS/s, and the error beyond the transfer run's line
     is taken at each sample's level and slope.
     """
-    phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
     amplitude = parameters.vref
-    vin = amplitude * np.sin(phase + 0.1)
-    slope = amplitude * 2.0 * np.pi * cycles / samples * SAMPLE_RATE * np.cos(phase + 0.1)
+    vin = tone(parameters, samples, cycles, dbfs=0.0)
+    slope = tone_slope(parameters, samples, cycles, dbfs=0.0)
     error = sampling_error(parameters, vin, slope)
 
     # Read the harmonic's bin where it folds into the record
@@ -374,8 +373,6 @@ def ramp(parameters, samples=DNL_SAMPLES):
     """A linear ramp a little past full scale, for code density."""
     span = DNL_OVERRANGE * parameters.vref
     return np.linspace(-span, span, samples)
-
-
 
 
 def tone(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):

@@ -157,7 +157,7 @@ XSWITCH vdd 0 sample input plate bootstrap_switch
 VSAMPLE sample 0 pwl({sample_pwl(vdd, samples)})
 
 * Time the core's lift from the same SAMPLE
-* The plate is read when the lift would start. Its four gated drivers add about 4 fF to the
+* The plate is read just after the lift would start. Its four gated drivers add about 4 fF to the
 * 20 fF wire estimate inside the cell, which moves the crossing by a few picoseconds.
 XLIFT vdd 0 sample lift lift_delay
 
