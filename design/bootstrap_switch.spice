@@ -54,7 +54,7 @@ XCZ Z VSS cap_cmim w=2.6u l=2.6u                      $ 10 fF, keeps Z within a 
 * near VDD less a threshold, and a strong one two gates later, once the gate is below about
 * VDD plus 0.4 V. Both at once put 1.6 to 1.9 V across the cascode for a moment.
 XMNGD1 G VDD NG VSS sg13_lv_nmos w=16u l=0.13u ng=4   $ cascode, wide so it carries the first step with little overdrive, 1.46 V at most at ss_cold with a pin at VDD
-XMNGD2 NG CKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u     $ weak first step, wider puts more across the cascode, narrower bends the sampled level
+XMNGD2 NG CKB VSS VSS sg13_lv_nmos w=0.45u l=0.13u     $ weak first step, wider puts more across the cascode, narrower bends the sampled level
 XMNGD3 NG DISX VSS VSS sg13_lv_nmos w=3u l=0.13u      $ strong second step, gate at VSS within 0.65 ns of the edge at ss_cold
 XMPNG NG CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u      $ holds the cascode's source at VDD in track, else the cascode sees up to 1.5 V
 

@@ -293,3 +293,16 @@ Fix: 37 samples of an 18-cycle tone, nine level terms and eight slope terms, wit
 
 Cause: with the lift 0.86 ns after the edge at ff_hot, the plate of the sampled-error run still stepped by about 0.46 mV in the nanosecond after the lift instant, at every level, as the middle node rose, and the run's hold check stopped the model bench.
 Fix: the run reads the plate 3 ns after the lift instant. The hold run counts the off current from the lift instant, so about 2 uV is counted twice.
+
+## Comparator and lift nodes past the rails at 1.32 V (open)
+
+Cause: at ff_hot and at the 1.32 V crossings the held limit equals the supply, so a node held at a rail by a finite resistance puts its device past 1.32 V whenever the plates' moves couple it a millivolt beyond that rail for a nanosecond. In the round of 2026-12-24 switch_stress held 1.3225 V at ff_hot on the comparator's integration reset device (the opposite plate rising 1 V at the start of track coupled the integration node 11 mV above VDD through the input pair), 1.3217 V on the enable stack top device (the pin's 1 ns clock edge coupled the gated clock 2.5 mV below VSS while disabled), and 1.328 V at ss_hot_high on the input device, whose plate sat 8 mV below VSS for 1.1 ns until the lift landed.
+Attempts: first, a two-inverter clock buffer in the comparator, 2u integration resets and a 5 fF lift delay load. The clock stack and the track kick were mended, but the sharper clock kicked an integration node 30 mV above VDD at the start of evaluation, where a low plate leaves it floating, so ff_cold_high held 1.3217 V and ss_hot_high still 1.3282 V, since the lift driver's three gates add 0.35 ns after LIFT. Second, 1u integration resets, a 2.3 fF lift delay load (LIFT 0.45 ns after the edge at ff_cold_high against gates below 10 mV at 0.28 ns, and 0.83 ns at ss_hot_high against 0.42 ns) and a 0.45u first discharge step. Held came to 1.3211 V at ff_hot, 1.3212 V at ff_hot_passive_wcs, 1.3217 V at ss_hot_high and 1.3215 V at ff_cold_high, every one on the comparator's reset or input devices within 2 mV of the rail. Third, a boost that starts at half the rate, to slow the plate's step at the start of track. It left 1.3211 V at ff_hot and raised the over-range peak at ss_hot_high from 1.573 to 1.590 V, so it was backed out.
+Fix: the second attempt stands. A node held by a device of any width still moves past its rail by the coupled current times that device's resistance, so the remaining millivolt is out of reach without a supply below the devices' rating or a held limit with room above the supply. The row `switch_stress_held` stands in `signoff/pending` with its best figure.
+
+## Over-range peak on the discharge cascode at ss_hot_high (open)
+
+Cause: with a pin at VDD the boosted gate sits at 2.4 V, and at the sampling edge the weak first discharge step pulls the cascode's source to 0.75 V within 50 ps while the gate is still at 2.35 V, so the cascode sees 1.59 V at ss_hot_high against 1.5 V.
+Attempts: the 0.45u first step (from 0.6u) brought it to 1.573 V at ss_hot_high and 1.545 V at ff_cold_high. A slower boost start raised it to 1.590 V. The earlier attempts on the cascode are in the entry on the discharge cascode above.
+Fix: none yet. The cascode's source cannot stay above VDD less a threshold, so with the gate at twice the supply the cascode alone carries more than 1.5 V until the gate has fallen. A second cascode with a boosted gate is the next step. The crossing stands in `signoff/pending` (`crossing_stress`).
+
