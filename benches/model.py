@@ -32,13 +32,13 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     vref = float(environment("SIGNOFF_VREF"))
     vcm = float(environment("SIGNOFF_VCM"))
-    name = os.environ.get("SIGNOFF_CORNER", "?")
+    name = environment("SIGNOFF_CORNER")
     started = time.process_time()
 
     # Measure the blocks at this corner
     print(f"model: corner {name}, block runs first", flush=True)
     try:
-        parameters, log = corner.measure(folder, header, netlist, vdd, vref, vcm, full=True)
+        parameters, log = corner.measure(folder, header, netlist, vdd, vref, vcm, full=True, corner_name=name)
     except BlockRunError as error:
         raise SystemExit(f"model: {error}") from None
     for key, value in log.items():

@@ -8,15 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from hagstone import blocks, model
+from hagstone import blocks, controller, model
 from hagstone.sampling import SamplingRunError, run_sampling
 from hagstone.transfer import TransferError, run_transfer
 
 TRANSFER_LEVELS_V = [-0.9, -0.3, 0.3, 0.9]
 PERIOD_S = 62.5e-9
 
-# Give the DAC the half period less the bridge's 1 ns delay
-SETTLE_WINDOW_S = PERIOD_S / 2 - 1e-9
 SETTLE_STEP_LSB = 256
 SETTLE_BAND_LSB = 0.5
 
@@ -37,12 +35,35 @@ def header_temperature(header):
     return float(match.group(1)) + 273.15
 
 
-def settle_residue(settle_s):
+def settle_window(corner_name, delays=controller.DELAYS):
+    """The DAC's time from the drivers' latest edge to the next decision, from the flow's delays."""
+    if corner_name not in controller.TIMING_CORNERS:
+        raise blocks.BlockRunError(f"no controller timing for corner {corner_name!r}")
+    try:
+        record = controller.read_delays(delays)
+    except controller.ControllerError as error:
+        raise blocks.BlockRunError(str(error)) from None
+    drive = record[controller.TIMING_CORNERS[corner_name]]["drive"]
+    return PERIOD_S / 2 - 1e-9 * max(drive["rise_ns"], drive["fall_ns"])
+
+
+def settle_residue(settle_s, window_s):
     """Share of a move still unsettled at the next decision, for a single pole that meets settle_s."""
     if not settle_s > 0.0:
         raise blocks.BlockRunError(f"settling time {settle_s} s is not positive")
+    if not 0.0 < window_s < PERIOD_S:
+        raise blocks.BlockRunError(f"settling window {window_s} s is not within the period")
     tau = settle_s / math.log(SETTLE_STEP_LSB / SETTLE_BAND_LSB)
-    return math.exp(-SETTLE_WINDOW_S / tau)
+    return math.exp(-window_s / tau)
+
+
+def comparator_terms(noise, offset, full):
+    """The model's comparator terms from the benches' noise and offset.
+
+    The offset bench gives the input INP must exceed INN by, and the model adds its term to P
+    minus N before deciding, so the term is the offset's negative.
+    """
+    return {"comparator_noise": noise if full else 0.0, "comparator_offset": -offset}
 
 
 def transfer_points(parameters, levels):
@@ -88,7 +109,7 @@ def sampling_table(sampled, levels=41, slopes=21):
     return {"sampling_levels": level_grid, "sampling_slopes": slope_grid, "sampling_errors": table}
 
 
-def measure(folder, header, netlist, vdd, vref, vcm, full=True):
+def measure(folder, header, netlist, vdd, vref, vcm, full=True, corner_name=None):
     """Parameters of the corner from its block runs.
 
     Without full, only the runs that move a code of the agreement run are made: the array, the
@@ -114,13 +135,14 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True):
             "unit": pool.submit(blocks.unit_sigma, folder, header),
         }
     try:
-        return corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log, side_runs if full else None)
+        return corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log,
+                                 side_runs if full else None, corner_name)
     finally:
         if pool is not None:
             pool.shutdown(wait=True, cancel_futures=True)
 
 
-def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log, side_runs):
+def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log, side_runs, corner_name):
     """The body of measure, with the side runs already started when side_runs is given."""
     full = side_runs is not None
 
@@ -138,7 +160,7 @@ def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperatur
 
     # Measure the comparator
     noise, offset = blocks.comparator(folder, header, netlist, cells)
-    parameters = replace(parameters, comparator_noise=noise if full else 0.0, comparator_offset=-offset)
+    parameters = replace(parameters, **comparator_terms(noise, offset, full))
     log["comparator_noise_mv"] = noise * 1e3
     log["comparator_offset_mv"] = offset * 1e3
 
@@ -165,8 +187,11 @@ def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperatur
     # Measure settling and hold drift
     settle = side_runs["settle"].result()
     plates, drifts = side_runs["hold"].result()
-    parameters = replace(parameters, settle_residue=settle_residue(settle), leak_levels=plates, leak_drift=drifts)
+    window = settle_window(corner_name)
+    parameters = replace(parameters, settle_residue=settle_residue(settle, window), leak_levels=plates,
+                         leak_drift=drifts)
     log["settle_ns"] = settle * 1e9
+    log["settle_window_ns"] = window * 1e9
     log["settle_residue"] = parameters.settle_residue
     log["hold_plates_v"] = plates.tolist()
     log["hold_drift_mv"] = (drifts * 1e3).tolist()

@@ -24,6 +24,12 @@ START_STATE0 = np.array([True] * 7 + [False] * 7 + [True, False])
 COPY_SET = slice(0, SET_PIECES)
 LOWER_SET = slice(SET_PIECES, PIECES)
 
+# MIM unit and the kit's matching
+# The mismatch deck draws 500 units, so its sigma scatters by about 3% about the kit's.
+UNIT_SIDE_UM = 1.5
+MIM_MATCHING_UM = 0.01
+SIGMA_TOLERANCE = 0.15
+
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 1e6
 
@@ -149,13 +155,20 @@ def parameters_from_record(record):
     return Parameters(**values)
 
 
+def kit_unit_sigma(side_um=UNIT_SIDE_UM):
+    """The kit's relative sigma of a square MIM unit, 1% um over the square root of its area."""
+    return MIM_MATCHING_UM / side_um
+
+
 def check_sigma(parameters):
-    """Refuse a unit sigma that is missing, zero or far from a MIM unit's."""
+    """Refuse a unit sigma that is missing, zero or more than 15% from the kit's figure."""
     sigma = parameters.unit_sigma
     if sigma is None or not np.isfinite(sigma) or sigma <= 0.0:
         raise ValueError(f"unit sigma is {sigma}: the mismatch deck gave no spread, so no mismatch would be modelled")
-    if not 0.001 <= sigma <= 0.05:
-        raise ValueError(f"unit sigma is {sigma:.4%}, outside 0.1% to 5%: the mismatch deck is wrong")
+    expected = kit_unit_sigma()
+    if abs(sigma / expected - 1.0) > SIGMA_TOLERANCE:
+        raise ValueError(f"unit sigma is {sigma:.4%}, more than {SIGMA_TOLERANCE:.0%} from the kit's "
+                         f"{expected:.4%}: the mismatch deck is wrong")
 
 
 def draw_pieces(parameters, seeds):
@@ -255,7 +268,7 @@ def sampled_harmonic_dbc(parameters, harmonic=3, samples=TONE_SAMPLES_SHORT, cyc
     The tone spans the whole input range at 1 MS/s, and the error beyond the transfer run's line
     is taken at each sample's level and slope.
     """
-    amplitude = parameters.vref
+    amplitude = tone_amplitude(parameters, 0.0)
     vin = tone(parameters, samples, cycles, dbfs=0.0)
     slope = tone_slope(parameters, samples, cycles, dbfs=0.0)
     error = sampling_error(parameters, vin, slope)
@@ -375,16 +388,39 @@ def ramp(parameters, samples=DNL_SAMPLES):
     return np.linspace(-span, span, samples)
 
 
+def transition(parameters, code, swap, steps=40):
+    """The input at which the noiseless model's code reaches code, by bisection."""
+    low, high = -1.5 * parameters.vref, 1.5 * parameters.vref
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if convert(parameters, np.array([[middle]]), swap, with_noise=False)[0, 0] >= code:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def full_scale_vpp(parameters):
+    """The model's differential full scale, from its first and last code transitions in both states."""
+    spans = [transition(parameters, CODES - 1, swap) - transition(parameters, 1, swap) for swap in (0, 1)]
+    return float(np.mean(spans)) * CODES / (CODES - 2)
+
+
+def tone_amplitude(parameters, dbfs):
+    """Peak amplitude at dbfs of the model's own full scale."""
+    return 0.5 * full_scale_vpp(parameters) * 10.0 ** (dbfs / 20.0)
+
+
 def tone(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
-    """A coherent tone at dbfs of the 2 * vref peak-to-peak full scale."""
-    amplitude = parameters.vref * 10.0 ** (dbfs / 20.0)
+    """A coherent tone at dbfs of the model's full scale."""
+    amplitude = tone_amplitude(parameters, dbfs)
     phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
     return amplitude * np.sin(phase + 0.1)
 
 
 def tone_slope(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
     """The tone's rate of change at each sampling edge, V/s."""
-    amplitude = parameters.vref * 10.0 ** (dbfs / 20.0)
+    amplitude = tone_amplitude(parameters, dbfs)
     omega = 2.0 * np.pi * cycles / samples * SAMPLE_RATE
     phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
     return amplitude * omega * np.cos(phase + 0.1)

@@ -34,7 +34,8 @@ def corner_records(folder):
 def run_corner(parameters, amplitude_dbfs, cycles, seeds):
     """SNDR and SFDR of each seed for one tone."""
     vin = model.tone(parameters, SAMPLES, cycles, amplitude_dbfs)
-    codes = model.seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=3 + cycles)
+    slope = model.tone_slope(parameters, SAMPLES, cycles, amplitude_dbfs)
+    codes = model.seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=3 + cycles, slope=slope)
     spectra = [coherent_spectrum(row.astype(float), cycles) for row in codes]
     return np.array([s.sndr_db for s in spectra]), np.array([s.sfdr_db for s in spectra])
 

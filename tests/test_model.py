@@ -73,12 +73,19 @@ def test_a_against_b_mismatch_cancels_with_rotation_only():
     assert fixed[0] < -0.2 and fixed[1] > 0.2
 
 
-@pytest.mark.parametrize("sigma", [0.0, None, float("nan"), 0.5])
+@pytest.mark.parametrize("sigma", [0.0, None, float("nan"), 0.5, 0.0056, 0.0078, 0.0133, 0.0033])
 def test_missing_zero_or_implausible_sigma_fails(sigma):
     print(f"model: unit sigma {sigma} must stop the model")
     parameters = ideal(unit_capacitance=UNIT, unit_sigma=sigma)
     with pytest.raises(ValueError):
         model.draw_pieces(parameters, [0])
+
+
+@pytest.mark.parametrize("sigma", [0.0058, 0.0067, 0.0076])
+def test_sigma_near_the_kits_passes(sigma):
+    print(f"model: unit sigma {sigma} against the kit's {model.kit_unit_sigma():.5f}")
+    assert model.kit_unit_sigma() == pytest.approx(0.01 / 1.5)
+    model.check_sigma(ideal(unit_capacitance=UNIT, unit_sigma=sigma))
 
 
 def test_mismatch_draws_follow_sigma_and_seed():
@@ -238,3 +245,84 @@ def test_sampled_third_harmonic_of_a_cubic_error(scale, expected_dbc):
     harmonic = model.sampled_harmonic_dbc(parameters, 3)
     print(f"model: cubic error {scale:g} V/V^3, third harmonic {harmonic:.3f} dBc, expected {expected_dbc} dBc")
     assert harmonic == pytest.approx(expected_dbc, abs=0.05)
+
+
+def code_edge(parameters, code, swap=0, span=1.5, steps=50):
+    """Input at which the noiseless model reaches code, by bisection."""
+    low, high = -span, span
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        reached = model.convert(parameters, np.array([[middle]]), swap, with_noise=False)[0, 0] >= code
+        low, high = (low, middle) if reached else (middle, high)
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("offset_lsb", [0.37, -0.81])
+def test_comparator_offset_moves_every_edge_against_it(offset_lsb):
+    print(f"model: comparator term of {offset_lsb:+.2f} LSB")
+    parameters = ideal()
+    offset = offset_lsb * parameters.lsb
+    shifted = replace(parameters, comparator_offset=offset)
+    for code in (1, 512, 700, 1023):
+        moved = (code_edge(shifted, code) - code_edge(parameters, code)) / parameters.lsb
+        print(f"model: edge of code {code} moved {moved:+.4f} LSB")
+        assert moved == pytest.approx(-offset_lsb, abs=1e-3)
+
+
+@pytest.mark.parametrize("residue", [0.004, 0.008])
+def test_settling_residue_holds_the_plate_short_of_its_step(residue):
+    # The MSB move takes the plates half the reference apart, so the comparator sees the second
+    # decision's plate residue times that step short, and the code 768 edge moves down by it
+    print(f"model: settling residue {residue}")
+    parameters = ideal()
+    settled = code_edge(parameters, 768)
+    unsettled = code_edge(replace(parameters, settle_residue=residue), 768)
+    expected = -residue * 0.5 * parameters.vref
+    print(f"model: edge of code 768 moved {(unsettled - settled) * 1e3:+.4f} mV, expected {expected * 1e3:+.4f} mV")
+    assert unsettled - settled == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("slope", [0.002, -0.004])
+def test_hold_drift_moves_the_last_decision_by_the_whole_drift(slope):
+    # A drift proportional to each plate's level gives slope times the held differential at the
+    # last decision, so an LSB edge near 0.9 V moves against it by that much
+    print(f"model: plate drift {slope} V/V")
+    parameters = ideal()
+    levels = np.array([0.0, 2.0])
+    drifted = replace(parameters, leak_levels=levels, leak_drift=slope * levels)
+    code = 973
+    edge = code_edge(parameters, code)
+    moved = code_edge(drifted, code) - edge
+    lift = 64 * UNIT * parameters.vref / parameters.total_p
+    expected = -slope * edge
+    print(f"model: edge of code {code} at {edge:.4f} V moved {moved * 1e3:+.4f} mV, expected {expected * 1e3:+.4f} mV"
+          f" (lift {lift * 1e3:.1f} mV on both plates)")
+    assert moved == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("temperature_k", [300.0, 1200.0])
+def test_sampled_noise_is_kt_over_c_of_both_plates(temperature_k):
+    # Differential kT/C of two plates of C each is 2kT/C. The array here is 2 fF a side, so the
+    # noise spans one to two LSB and the codes' variance is its square plus a twelfth of an LSB.
+    print(f"model: kT/C at {temperature_k} K on 2 fF plates")
+    pieces = model.PIECE_UNITS * 2e-15 / model.PIECE_UNITS.sum()
+    parameters = ideal(piece_p=pieces.copy(), piece_n=pieces.copy(), temperature_k=temperature_k)
+    expected = np.sqrt(2.0 * model.BOLTZMANN * temperature_k / 2e-15)
+    vin = np.full(40000, 100.5 * parameters.lsb)
+    codes = model.convert(parameters, vin[None, :], 0, generator=np.random.default_rng(11))[0]
+    measured = np.sqrt(max(codes.var() - 1.0 / 12.0, 0.0)) * parameters.lsb
+    print(f"model: code spread {measured * 1e3:.3f} mV rms, expected {expected * 1e3:.3f} mV rms")
+    assert measured == pytest.approx(expected, rel=0.08)
+
+
+def test_full_scale_shrinks_with_the_top_plate_parasitic():
+    print("model: full scale of the ideal array and of one with 2% of its capacitance on the top plate")
+    parameters = ideal()
+    assert model.full_scale_vpp(parameters) == pytest.approx(2.0 * parameters.vref, rel=1e-6)
+    parasitic = 0.02 * model.PIECE_UNITS.sum() * UNIT
+    loaded = ideal(parasitic_p=parasitic, parasitic_n=parasitic)
+    expected = 2.0 * parameters.vref / (1.0 + 0.02)
+    print(f"model: {model.full_scale_vpp(loaded):.5f} V against {expected:.5f} V")
+    assert model.full_scale_vpp(loaded) == pytest.approx(expected, rel=2e-3)
+    assert np.max(np.abs(model.tone(loaded))) == pytest.approx(0.5 * expected * 10 ** (-1 / 20), rel=2e-3)
+
