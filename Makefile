@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/sar_cosim.so
 ARRAY := build/layout/cdac_array.gds
 
-.PHONY: all cosim test typ check signoff pending corners mc crossings sizing layout rules model sndr-long datasheet delays clean
+.PHONY: all cosim test typ check signoff pending corners mc crossings sizing layout coupling-map rules model sndr-long datasheet delays clean
 
 all: cosim
 
@@ -48,6 +48,10 @@ layout:
 
 $(ARRAY):
 	$(PYTHON) scripts/draw_array.py
+
+# Extract the per-unit coupling map that places the array
+coupling-map: layout
+	$(PYTHON) scripts/coupling_map.py
 
 # Measure the own layout rules
 rules: layout

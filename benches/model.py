@@ -96,6 +96,7 @@ def main():
     print(f"sndr_db = {sndr.min():.3f}")
     print(f"sfdr_db = {sfdr.min():.3f}")
     print(f"sampled_h3_dbc = {harmonic:.2f}")
+    print(f"unit_spread_pct = {log['unit_spread_pct']:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

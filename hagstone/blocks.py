@@ -7,14 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from hagstone import hold
-from hagstone.model import PIECES
+from hagstone.model import PIECES, UNIT_SIDE_UM
 from hagstone.ngspice import NgspiceError, run_batch, write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DESIGN = ROOT / "design"
 UNIT_DECK_COUNT = 500
-UNIT_SIDE_UM = 1.5
 AC_FREQUENCY = 1e6
 # Hold one plate low and one high in a single run, and interpolate between them
 HOLD_LEVELS_V = [0.03]
@@ -230,3 +229,132 @@ def hold_drift(folder, header, netlist, cells, levels=HOLD_LEVELS_V):
             drifts.append(side.moved)
     order = np.argsort(plates)
     return np.array(plates)[order], np.array(drifts)[order]
+
+
+# Kit's typical cap_cmim densities, per um2 of area and um of perimeter
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+HALF_UNITS = 64
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+SPICE_VALUE = re.compile(rf"^({NUMBER})(meg|[tgkmunpfa])?$", flags=re.IGNORECASE)
+
+
+def spice_value(text, where):
+    """A SPICE number with an optional scale suffix, such as 0.0895f or 1.5u."""
+    match = SPICE_VALUE.match(text)
+    if not match:
+        raise BlockRunError(f"{where}: cannot read the value '{text}'")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def read_subcircuits(netlist):
+    """Ports and element lines of each subcircuit, with continuation lines joined."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BlockRunError(f"{netlist}: no such netlist")
+    subcircuits = {}
+    current = None
+    for raw in path.read_text().splitlines():
+        line = raw.split(" $")[0].strip()
+        if line.startswith("+") and current is not None:
+            if not current["lines"]:
+                current["ports"] += line[1:].split()
+            else:
+                current["lines"][-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise BlockRunError(f"{netlist}: a .subckt line without a name")
+            current = {"ports": [word for word in words[2:] if "=" not in word], "lines": []}
+            subcircuits[words[1].lower()] = current
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(line)
+    return subcircuits
+
+
+def netlist_wiring(netlist, cell="cdac_array"):
+    """Extracted wiring capacitance from the top plate to each piece's port, and the MIM unit's capacitance.
+
+    Both are in farads. The wiring sums every capacitor between the top-plate port and a piece's
+    port through the hierarchy. The unit is the kit's typical cap_cmim of the netlist's w and l,
+    which every unit must share.
+    """
+    subcircuits = read_subcircuits(netlist)
+    if cell not in subcircuits:
+        raise BlockRunError(f"{netlist}: no subcircuit {cell}")
+    sizes = set()
+
+    def walk(name, nets, pairs):
+        for line in subcircuits[name]["lines"]:
+            words = line.split()
+            where = f"{netlist}: '{line}'"
+            kind = words[0][0].lower()
+            if kind == "c":
+                if len(words) < 4:
+                    raise BlockRunError(f"{where} has no value")
+                ends = tuple(nets.get(pin, f"{name}/{pin}") for pin in words[1:3])
+                pairs.append((ends, spice_value(words[3], where)))
+            elif kind == "x":
+                positional = [word for word in words if "=" not in word]
+                master = positional[-1].lower()
+                pins = [nets.get(pin, f"{name}/{pin}") for pin in positional[1:-1]]
+                if master == "cap_cmim":
+                    given = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                    if "w" not in given or "l" not in given:
+                        raise BlockRunError(f"{where} gives no w and l")
+                    sizes.add((spice_value(given["w"], where), spice_value(given["l"], where)))
+                elif master in subcircuits:
+                    walk(master, dict(zip(subcircuits[master]["ports"], pins)), pairs)
+        return pairs
+
+    ports = subcircuits[cell]["ports"]
+    if len(ports) < PIECES + 1:
+        raise BlockRunError(f"{netlist}: {cell} has {len(ports)} ports, fewer than the top plate and {PIECES} pieces")
+    pairs = walk(cell, {port: port for port in ports}, [])
+    if len(sizes) != 1:
+        raise BlockRunError(f"{netlist}: expected one cap_cmim size, found {sorted(sizes)}")
+    (width, length), = sizes
+    width_um, length_um = width * 1e6, length * 1e6
+    unit = MIM_AREA_F_PER_UM2 * width_um * length_um + MIM_PERIMETER_F_PER_UM * 2 * (width_um + length_um)
+    top = ports[0]
+    index = {port: piece for piece, port in enumerate(ports[1:PIECES + 1])}
+    wiring = np.zeros(PIECES)
+    for (first, second), value in pairs:
+        if top in (first, second):
+            other = second if first == top else first
+            if other in index:
+                wiring[index[other]] += value
+    return wiring, unit
+
+
+def unit_deviations_pct(capacitances, units):
+    """Each piece's capacitance a unit against the mean a unit of the 64-unit halves, in percent."""
+    capacitances = np.asarray(capacitances, dtype=float)
+    units = np.asarray(units)
+    if capacitances.shape != units.shape or np.any(units <= 0) or not np.all(np.isfinite(capacitances)):
+        raise BlockRunError(f"unit deviations need a positive count for each of {len(capacitances)} pieces")
+    halves = units == HALF_UNITS
+    if not np.any(halves):
+        raise BlockRunError(f"no piece of {HALF_UNITS} units among {units.tolist()}")
+    per_unit = capacitances / units
+    return 100.0 * (per_unit / per_unit[halves].mean() - 1.0)
+
+
+def unit_spread_pct(netlist, cell="cdac_array", unit_capacitance=None):
+    """Largest deviation of any piece's capacitance a unit from the 64-unit halves' mean, in percent.
+
+    Reads the extracted netlist alone: each piece is its MIM units plus its wiring to the top
+    plate. The unit is the kit's typical cap_cmim unless unit_capacitance (farads) is given.
+    """
+    wiring, typical = netlist_wiring(netlist, cell)
+    units = netlist_units(netlist, cell)
+    unit = typical if unit_capacitance is None else float(unit_capacitance)
+    if not unit > 0:
+        raise BlockRunError(f"unit capacitance {unit} is not positive")
+    return float(np.abs(unit_deviations_pct(units * unit + wiring, units)).max())

@@ -212,4 +212,5 @@ def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperatur
     model.check_sigma(parameters)
     log["unit_ff"] = unit * 1e15
     log["unit_sigma_percent"] = sigma * 100
+    log["unit_spread_pct"] = blocks.unit_spread_pct(netlist, unit_capacitance=unit)
     return parameters, log

@@ -1,5 +1,6 @@
 """Own layout rule checks"""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,8 +22,10 @@ METALS = {
 }
 
 # Latch-up tie distance
+# The reach is a polygon inscribed in the 20 um circle, so a point it passes lies within 20 um.
+# Its 256 corners cut at most 20 * (1 - cos(pi / 256)) = 1.5 nm from the circle.
 TIE_DISTANCE_UM = 20.0
-TIE_STEP_UM = 0.5
+REACH_CORNERS = 256
 
 # Wide-line spacing, as (layers, wider than, run above, space)
 WIDE_RULES = [
@@ -83,6 +86,14 @@ def box_um(layout, box):
     return (round(box.left * unit, 3), round(box.bottom * unit, 3), round(box.right * unit, 3), round(box.top * unit, 3))
 
 
+def reach_circle(radius_dbu):
+    """A polygon inscribed in a circle of the given radius about the origin."""
+    points = [kdb.Point(int(radius_dbu * math.cos(2 * math.pi * index / REACH_CORNERS)),
+                        int(radius_dbu * math.sin(2 * math.pi * index / REACH_CORNERS)))
+              for index in range(REACH_CORNERS)]
+    return kdb.Polygon(points)
+
+
 def check_latchup(layout, top, report):
     """Every part of an N+ area outside a well lies within 20 um of a substrate tie."""
     to_dbu = 1.0 / layout.dbu
@@ -98,12 +109,10 @@ def check_latchup(layout, top, report):
     report.counts["n_active_polygons"] = n_active.count()
     report.counts["substrate_ties"] = ties.count()
 
-    # Grow the ties in small steps, as a round distance
-    reach = ties.dup()
-    grown = 0.0
-    while grown < TIE_DISTANCE_UM - 1e-9:
-        reach = reach.sized(int(round(TIE_STEP_UM * to_dbu)), 2).merged()
-        grown += TIE_STEP_UM
+    # Grow the ties by a round distance
+    # Sizing grows with square or cut corners, which passes N+ up to 28 um away on a diagonal, so
+    # take the Minkowski sum with a circle instead.
+    reach = ties.minkowski_sum(reach_circle(TIE_DISTANCE_UM * to_dbu)).merged() + ties
 
     for polygon in (n_active - reach).each():
         report.violations.append(Violation(
@@ -128,8 +137,10 @@ def check_wide_spacing(layout, top, report):
                 continue
 
             # Find close edges over the run, then keep those on a wide part
+            # The run must pass its figure, and KLayout's least projection counts an equal one, so
+            # ask for one database unit more.
             pairs = metal.space_check(int(round(space_um * to_dbu)), False, kdb.Metrics.Projection, None,
-                                      int(round(run_um * to_dbu)), None)
+                                      int(round(run_um * to_dbu)) + 1, None)
             wide_edges = wide.edges()
             for pair in pairs.each():
                 on_wide = kdb.Edges([pair.first, pair.second]) & wide_edges

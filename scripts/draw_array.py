@@ -47,7 +47,9 @@ COLUMNS = 32
 ROWS = 16
 
 # Rows whose units carry a top-plate stripe across, joining the column stripes
-CROSS_ROWS = [7, 8]
+# Rows 3 and 12 keep the cross stripes' extra coupling away from the central rows, where the
+# single units sit.
+CROSS_ROWS = [3, 12]
 
 # Bottom-plate tracks
 # Six Metal4 slots fit under a unit's Metal5 plate. Slots 0 and 5 lie outside the top-plate
@@ -77,6 +79,29 @@ TIE_PLATE_REACH = TIE_FAR + 0.42
 # not on the substrate.
 RING_GAP = 1.0
 PLATE_GROW = 0.17
+
+# Edge stripe reach
+# The edge columns' stripes widen outward over their units' plates, which grow outward as far.
+# This gives those units the coupling that a neighbouring stripe gives the others (0.339 fF in
+# the coupling map), so the 64-unit halves' edge quarters no longer pull their mean down.
+EDGE_REACH = 0.25
+
+# Central columns, left half
+# The exchange search of scripts/coupling_map.py placed these rows from the coupling map, so that
+# every piece's capacitance a unit lies within 0.3% of the 64-unit halves'. The 16-unit halves
+# share the stripe-end and cross-stripe rows, and the single units sit in rows 6 to 9.
+CENTRAL = {
+    12: [("S1B16", [0, 2, 3, 4, 11, 12, 13, 15]), ("S0B8", [1, 8, 10]), ("S1B4", [9, 14]), ("S0A8", [5]),
+         ("S0B2", [7]), ("S1A2", [6])],
+    13: [("S0B16", [0, 2, 3, 4, 11, 12, 13, 15]), ("S1B8", [5, 10, 14]), ("S0B4", [1, 8]), ("S0A2", [9]),
+         ("S0A8", [6]), ("S1B2", [7])],
+    14: [("S1A16", [0, 2, 3, 4, 11, 12, 13, 15]), ("S0A4", [1, 8]), ("S0A8", [5, 7]), ("S1A4", [6, 9]),
+         ("S0B8", [10]), ("S1B8", [14])],
+    15: [("S0A16", [0, 2, 3, 4, 11, 12, 13, 15]), ("S1A8", [1, 5, 10, 14]), ("S0B1", [9]), ("S0U", [6]),
+         ("S1B1", [8]), ("S1U", [7])],
+}
+PAIRS = {"S0A1": "S0U", "S0B1": "S0D", "S1A1": "S1U", "S1B1": "S1D"}
+PARTNER = {**PAIRS, **{second: first for first, second in PAIRS.items()}}
 
 HALVES = ["A64", "A32", "A16", "A8", "A4", "A2", "A1", "B64", "B32", "B16", "B8", "B4", "B2", "B1", "U", "D"]
 
@@ -108,7 +133,7 @@ def place_pieces():
 
     # Fill the outer columns by quarters
     # Quarters hold rows 0 to 3, 4 to 7, 8 to 11 and 12 to 15. The outer two carry a stripe end
-    # and the inner two a cross stripe, so every 64 and 32-unit half gets equal shares of both.
+    # and a cross stripe, so every 64 and 32-unit half gets equal shares of both.
     # The edge column gives each 64-unit half one quarter, since it lacks a neighbouring stripe.
     halves_64 = ["S0A64", "S1A64", "S0B64", "S1B64"]
     halves_32 = ["S0A32", "S1A32", "S0B32", "S1B32"]
@@ -126,22 +151,12 @@ def place_pieces():
 
     # Fill the central columns
     # Each left column lists its rows, and its point image takes the other half of each piece.
-    # The 16 and 8-unit halves share the stripe-end rows (0, 15) and the cross-stripe rows (7, 8).
     # The single units pair up instead, so each set's a1 and u, and b1 and d, share a centroid.
-    sixteen = [2, 3, 4, 7, 11, 12, 13, 15]
-    eight = [0, 1, 8, 14]
-    central = {
-        12: [("S1B16", sixteen), ("S0B8", eight), ("S1B4", [5, 10]), ("S0B2", [6]), ("S1B2", [9])],
-        13: [("S0B16", sixteen), ("S1B8", eight), ("S0B4", [5, 10]), ("S0A2", [6]), ("S1A2", [9])],
-        14: [("S1A16", sixteen), ("S0A8", eight), ("S0A4", [5, 10]), ("S1A4", [6, 9])],
-        15: [("S0A16", sixteen), ("S1A8", eight), ("S0B1", [5]), ("S0A1", [6]), ("S1A1", [9]), ("S1B1", [10])],
-    }
-    partner = {"S0A1": "S0U", "S0B1": "S0D", "S1A1": "S1U", "S1B1": "S1D"}
-    for column, pieces in central.items():
+    for column, pieces in CENTRAL.items():
         for piece, rows in pieces:
             for row in rows:
                 put(column, row, piece)
-                put(COLUMNS - 1 - column, ROWS - 1 - row, partner.get(piece, piece))
+                put(COLUMNS - 1 - column, ROWS - 1 - row, PARTNER.get(piece, piece))
 
     # Check the count of every piece
     counts = [0] * 32
@@ -190,7 +205,13 @@ def label(cell, layer, text, x0, y0, x1, y1):
     cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
 
 
-def draw(placement, unit, tap):
+def unit_net(column, row):
+    """Net name of one unit's bottom plate in the coupling-map copy."""
+    return f"U{column:02d}R{row:02d}"
+
+
+def draw(placement, unit, tap, unit_nets=False):
+    """The array cell; with unit_nets, every unit's bottom plate is its own labelled net."""
     top = gdstk.Cell("cdac_array")
 
     # Place the active units
@@ -200,8 +221,10 @@ def draw(placement, unit, tap):
     # Widen the active bottom plates
     for column, row in placement:
         x, y = column_x(column), row_y(row)
-        box(top, METAL5, x + PLATE_LOW - PLATE_GROW, y + PLATE_LOW - PLATE_GROW,
-            x + PLATE_HIGH + PLATE_GROW, y + PLATE_HIGH + PLATE_GROW)
+        box(top, METAL5, x + PLATE_LOW - PLATE_GROW - EDGE_REACH * (column == 0),
+            y + PLATE_LOW - PLATE_GROW,
+            x + PLATE_HIGH + PLATE_GROW + EDGE_REACH * (column == COLUMNS - 1),
+            y + PLATE_HIGH + PLATE_GROW)
 
     # Place the dummy ring
     ring = [(column, row) for column in range(-1, COLUMNS + 1) for row in (-1, ROWS)]
@@ -240,10 +263,12 @@ def draw(placement, unit, tap):
     # Draw the top-plate stripes and the cross stripes
     for column in range(COLUMNS):
         x = column_x(column)
-        box(top, TOPMETAL1, x + STRIPE_LOW, row_y(0) + PLATE_INSET, x + STRIPE_HIGH, row_y(ROWS - 1) + MIM - PLATE_INSET)
+        box(top, TOPMETAL1, x + STRIPE_LOW - EDGE_REACH * (column == 0), row_y(0) + PLATE_INSET,
+            x + STRIPE_HIGH + EDGE_REACH * (column == COLUMNS - 1), row_y(ROWS - 1) + MIM - PLATE_INSET)
     for row in CROSS_ROWS:
         y = row_y(row)
-        box(top, TOPMETAL1, column_x(0) + STRIPE_LOW, y + STRIPE_LOW, column_x(COLUMNS - 1) + STRIPE_HIGH, y + STRIPE_HIGH)
+        box(top, TOPMETAL1, column_x(0) + STRIPE_LOW - EDGE_REACH, y + STRIPE_LOW,
+            column_x(COLUMNS - 1) + STRIPE_HIGH + EDGE_REACH, y + STRIPE_HIGH)
 
     # Place the bus lines beyond the ring
     # Ports 0 to 15 (copy set) leave at the bottom and 16 to 31 (lower set) at the top.
@@ -281,6 +306,8 @@ def draw(placement, unit, tap):
             centre = x + TRACK_WIDTH / 2
             for row in rows:
                 y = row_y(row) + VIA_Y
+                if unit_nets:
+                    continue
                 box(top, VIA4, centre - VIA_SIZE / 2, y - VIA_SIZE / 2, centre + VIA_SIZE / 2, y + VIA_SIZE / 2)
             y = (line_low + line_high) / 2
             box(top, VIA3, centre - VIA_SIZE / 2, y - VIA_SIZE / 2, centre + VIA_SIZE / 2, y + VIA_SIZE / 2)
@@ -307,6 +334,14 @@ def draw(placement, unit, tap):
     y = row_y(CROSS_ROWS[0])
     label(top, TOPMETAL1_PIN, "TOP", centre - 0.82, y + STRIPE_LOW, centre + 0.82, y + STRIPE_HIGH)
     label(top, METAL5_PIN, "VSS", left, bottom, left + 1.0, bottom + 1.0)
+
+    # Label each unit's bottom plate apart, for the coupling map
+    # The cut Via4s leave every plate on its own net, and the tracks stay on their pieces' nets.
+    if unit_nets:
+        for column, row in placement:
+            x, y = column_x(column), row_y(row)
+            label(top, METAL5_PIN, unit_net(column, row), x + PLATE_LOW, y + PLATE_LOW, x + PLATE_LOW + 0.4,
+                  y + PLATE_LOW + 0.4)
     return top
 
 

@@ -42,11 +42,14 @@ SPACING_CASES = [
     ("metal5_close", "Metal5", 0.5, 0.20, 5.0, ["wide-space Metal5"]),
     ("metal5_at_limit", "Metal5", 0.5, 0.24, 5.0, []),
     ("metal5_short_run", "Metal5", 0.5, 0.20, 0.9, []),
+    ("metal5_run_at_limit", "Metal5", 0.5, 0.20, 1.0, []),
+    ("metal5_run_past_limit", "Metal5", 0.5, 0.20, 1.01, ["wide-space Metal5"]),
     ("metal5_not_wide", "Metal5", 0.39, 0.20, 5.0, []),
     ("metal1_close", "Metal1", 0.31, 0.21, 5.0, ["wide-space Metal1"]),
     ("metal1_not_wide", "Metal1", 0.30, 0.21, 5.0, []),
     ("metal3_very_wide", "Metal3", 12.0, 0.5, 12.0, ["wide-space Metal3"]),
     ("metal3_very_wide_short", "Metal3", 12.0, 0.5, 9.0, []),
+    ("metal3_very_wide_run_at_limit", "Metal3", 12.0, 0.5, 10.0, []),
     ("topmetal2_close", "TopMetal2", 6.0, 4.0, 60.0, ["wide-space TopMetal2"]),
     ("topmetal2_short_run", "TopMetal2", 6.0, 4.0, 40.0, []),
 ]
@@ -79,6 +82,11 @@ LATCHUP_CASES = [
     ("part_far_from_tie", [(ACTIV, 0, 0, 30, 1), (ACTIV, 31, 0, 32, 1), (PSD, 30.9, -0.1, 32.1, 1.1)], ["LU.b"]),
     ("inside_well", [(ACTIV, 0, 0, 1, 1), (NWELL, -1, -1, 2, 2), (ACTIV, 40, 0, 41, 1), (PSD, 39.9, -0.1, 41.1, 1.1)], []),
     ("no_tie", [(ACTIV, 0, 0, 1, 1)], ["LU.b"]),
+    # Diagonal cases: the far corner lies 16 * sqrt(2) = 22.6 um and 13 * sqrt(2) = 18.4 um from the tie
+    ("diagonal_far", [(ACTIV, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1), (ACTIV, 17, 17, 18, 18)], ["LU.b"]),
+    ("diagonal_near", [(ACTIV, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1), (ACTIV, 13, 13, 14, 14)], []),
+    ("diagonal_past_limit", [(ACTIV, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1), (ACTIV, 14.2, 14.2, 15.2, 15.2)],
+     ["LU.b"]),
 ]
 
 

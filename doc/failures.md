@@ -306,3 +306,8 @@ Cause: with a pin at VDD the boosted gate sits at 2.4 V, and at the sampling edg
 Attempts: the 0.45u first step (from 0.6u) brought it to 1.573 V at ss_hot_high and 1.545 V at ff_cold_high. A slower boost start raised it to 1.590 V. The earlier attempts on the cascode are in the entry on the discharge cascode above.
 Fix: none yet. The cascode's source cannot stay above VDD less a threshold, so with the gate at twice the supply the cascode alone carries more than 1.5 V until the gate has fallen. A second cascode with a boosted gate is the next step. The crossing stands in `signoff/pending` (`crossing_stress`).
 
+## Array spread stalled at the placement rules
+
+Cause: the coupling map showed that rows 6 to 9, beside the TopMetal1 cross stripes, couple 0.375 to 0.420 fF a unit to the top plate against 0.339 fF in the interior. The single units must sit in rows 5 to 10 of the two centre columns, so no placement could reach 0.3%. With the cross stripes moved to rows 3 and 12, two exchange searches still stalled at 0.28% and 0.29%, because the edge columns, 0.034 fF a unit lighter, pulled the 64-unit halves' mean 0.13% low.
+Fix: the edge stripes are 0.25 um wider outward over plates grown by the same amount, and a search on the map placed the central rows. The spread is 0.147% on the map and 0.125% on signoff's extraction, against 1.25% before. The top plate's capacitance to VSS rose from 17.1 to 19.8 fF.
+
