@@ -32,7 +32,7 @@ RTP topp_source topp 1k
 RTN topn_source topn 1k
 XCTP topp 0 cap_cmim w=35.5u l=35.5u
 XCTN topn 0 cap_cmim w=35.5u l=35.5u
-XTIME vdd 0 clock enable topp topn outp_time outn_time strongarm
+XTIME vdd 0 clock enable topp topn outp_time outn_time 0 0 0 0 0 0 0 strongarm
 XTIMEL vdd 0 outn_time outp_time q_time qb_time sr_latch
 
 * Noise copy, evaluating with both outputs held at VDD for DC only
@@ -45,7 +45,7 @@ RCLKN clockn_source clockn 50
 VDIFF cmn cm 0 ac 1
 RINP cm inp 50
 RINN cmn inn 50
-XNOISE vdd 0 clockn enable inp inn outp outn strongarm
+XNOISE vdd 0 clockn enable inp inn outp outn 0 0 0 0 0 0 0 strongarm
 XNOISEL vdd 0 outn outp q qb sr_latch
 LHOLDP vdd outp 1k
 LHOLDN vdd outn 1k

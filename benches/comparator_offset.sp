@@ -34,7 +34,7 @@ XCTP topp 0 cap_cmim w=35.5u l=35.5u
 XCTN topn 0 cap_cmim w=35.5u l=35.5u
 
 * Comparator and its latch
-XCOMP vdd 0 clock enable topp topn outp outn strongarm
+XCOMP vdd 0 clock enable topp topn outp outn 0 0 0 0 0 0 0 strongarm
 XLATCH vdd 0 outn outp q qb sr_latch
 
 .control

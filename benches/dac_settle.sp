@@ -122,7 +122,7 @@ RDRVN31 low drvn31 2k
 XCORE vdd 0 vref inp inn clock sample compare
 + drvp0 drvp1 drvp2 drvp3 drvp4 drvp5 drvp6 drvp7 drvp8 drvp9 drvp10 drvp11 drvp12 drvp13 drvp14 drvp15 drvp16 drvp17 drvp18 drvp19 drvp20 drvp21 drvp22 drvp23 drvp24 drvp25 drvp26 drvp27 drvp28 drvp29 drvp30 drvp31
 + drvn0 drvn1 drvn2 drvn3 drvn4 drvn5 drvn6 drvn7 drvn8 drvn9 drvn10 drvn11 drvn12 drvn13 drvn14 drvn15 drvn16 drvn17 drvn18 drvn19 drvn20 drvn21 drvn22 drvn23 drvn24 drvn25 drvn26 drvn27 drvn28 drvn29 drvn30 drvn31
-+ comp compb sar_core
++ comp compb 0 0 0 0 0 0 0 sar_core
 
 * Run to the end of cycle 6's reset half
 .option method=gear reltol=1e-4

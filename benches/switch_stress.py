@@ -169,7 +169,7 @@ RINPUT_N vin_source vin {INPUT_OHM}
 XCORE vdd 0 vref vip vin clock sample compare
 + {' '.join(f'drvp{i}' for i in range(PIECES))}
 + {' '.join(f'drvn{i}' for i in range(PIECES))}
-+ comp compb sar_core
++ comp compb 0 0 0 0 0 0 0 sar_core
 
 .option method=gear reltol=1e-3
 .tran 0.1n {stop_ns}n 0 2n
@@ -264,7 +264,7 @@ def main():
 def core_ports():
     """The nodes of the bench's core instance, in port order."""
     return (["vdd", "0", "vref", "vip", "vin", "clock", "sample", "compare"]
-            + [f"drvp{i}" for i in range(PIECES)] + [f"drvn{i}" for i in range(PIECES)] + ["comp", "compb"])
+            + [f"drvp{i}" for i in range(PIECES)] + [f"drvn{i}" for i in range(PIECES)] + ["comp", "compb"] + ["0"] * 7)
 
 
 if __name__ == "__main__":

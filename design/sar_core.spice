@@ -4,6 +4,7 @@
 + DRVP0 DRVP1 DRVP2 DRVP3 DRVP4 DRVP5 DRVP6 DRVP7 DRVP8 DRVP9 DRVP10 DRVP11 DRVP12 DRVP13 DRVP14 DRVP15 DRVP16 DRVP17 DRVP18 DRVP19 DRVP20 DRVP21 DRVP22 DRVP23 DRVP24 DRVP25 DRVP26 DRVP27 DRVP28 DRVP29 DRVP30 DRVP31
 + DRVN0 DRVN1 DRVN2 DRVN3 DRVN4 DRVN5 DRVN6 DRVN7 DRVN8 DRVN9 DRVN10 DRVN11 DRVN12 DRVN13 DRVN14 DRVN15 DRVN16 DRVN17 DRVN18 DRVN19 DRVN20 DRVN21 DRVN22 DRVN23 DRVN24 DRVN25 DRVN26 DRVN27 DRVN28 DRVN29 DRVN30 DRVN31
 + COMP COMPB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * Sample onto the top plates
 XSWITCH_P VDD VSS SAMPLE VIP TOPP bootstrap_switch
@@ -87,7 +88,7 @@ XDRIVER_N30 VDD VREF VSS DRVN30 BN30 ref_driver
 XDRIVER_N31 VDD VREF VSS DRVN31 BN31 ref_driver
 
 * Compare and hold
-XCOMPARATOR VDD VSS CLK COMPARE TOPP TOPN OUTP OUTN strongarm
+XCOMPARATOR VDD VSS CLK COMPARE TOPP TOPN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 strongarm
 XLATCH VDD VSS OUTN OUTP COMP COMPB sr_latch
 CWIRE_OUTP OUTP VSS 1f $ wire-load estimate, comparator to latch
 CWIRE_OUTN OUTN VSS 1f $ wire-load estimate, comparator to latch

@@ -181,7 +181,7 @@ RCLOCK CLK_SOURCE CLK {CLOCK_OHM}
 XCORE VDD VSS VREF VIP VIN CLK SAMPLE COMPARE
 + {' '.join(f'DRVP{i}' for i in range(PIECES))}
 + {' '.join(f'DRVN{i}' for i in range(PIECES))}
-+ COMP COMPB sar_core
++ COMP COMPB VSS VSS VSS VSS VSS VSS VSS sar_core
 
 .option {options}
 .tran 0.1n {stop_ns():.4f}n 0 {max_step_ns}n

@@ -164,7 +164,7 @@ XLIFT vdd 0 sample lift lift_delay
 * Load the plate with the comparator and its latch
 * CLK is held high and ENABLE low, so the comparator sits in reset, and INN stands at the common mode.
 VOTHER other 0 {vcm}
-XCOMPARATOR vdd 0 vdd 0 plate other outp outn strongarm
+XCOMPARATOR vdd 0 vdd 0 plate other outp outn 0 0 0 0 0 0 0 strongarm
 XLATCH vdd 0 outn outp q qb sr_latch
 
 * Hold the bottom plates in state 0's track pattern

@@ -188,7 +188,7 @@ VCOMPARE COMPARE 0 pwl({pwl(0.0, compare)})
 XCORE VDD VSS VREF VIP VIN CLK SAMPLE COMPARE
 + {' '.join(f'DRVP{i}' for i in range(PIECES))}
 + {' '.join(f'DRVN{i}' for i in range(PIECES))}
-+ COMP COMPB sar_core
++ COMP COMPB VSS VSS VSS VSS VSS VSS VSS sar_core
 
 * Run at reltol 1e-4, since at 1e-3 each plate's pedestal comes out up to 0.2 mV off.
 * trtol=1 at reltol 1e-3 came within 20 uV of this but took as long.

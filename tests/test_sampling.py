@@ -231,5 +231,5 @@ def test_missing_lift_fails(tmp_path):
 
 def test_deck_holds_the_comparator_in_reset(tmp_path):
     deck = sampling.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 1.0, VCM).read_text()
-    assert "XCOMPARATOR vdd 0 vdd 0 plate other outp outn strongarm" in deck
+    assert "XCOMPARATOR vdd 0 vdd 0 plate other outp outn 0 0 0 0 0 0 0 strongarm" in deck
     print("test_sampling: CLK high and ENABLE low", flush=True)
