@@ -24,26 +24,32 @@
 .model controller_status_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=STATUS_RISE_TIME t_fall=STATUS_FALL_TIME
 
+* Hold CAL low unless the bench raises it
+* hagstone/controller.py puts the bench's own source value in place of CAL_LEVEL, 0 by default.
+VCALIBRATE CAL 0 CAL_LEVEL
+
 * Bridge the inputs
-acontroller_inputs [CLK RST_N COMP] [digital_clk digital_rst_n digital_comp] controller_input
+acontroller_inputs [CLK RST_N COMP CAL] [digital_clk digital_rst_n digital_comp digital_cal] controller_input
 
 * Run the controller
-* List the outputs in the port order of the generated header (status, drvp, drvn),
+* List the outputs in the port order of the generated header (status, calibration, drvp, drvn),
 * each word from its top bit down. The cosim build checks this order.
-acontroller [digital_clk digital_rst_n digital_comp]
-+ [digital_sample digital_compare digital_valid digital_swap digital_code9 digital_code8
-+ digital_code7 digital_code6 digital_code5 digital_code4 digital_code3 digital_code2 digital_code1
-+ digital_code0 digital_drvp31 digital_drvp30 digital_drvp29 digital_drvp28 digital_drvp27
+acontroller [digital_clk digital_rst_n digital_comp digital_cal]
++ [digital_sample digital_compare digital_valid digital_swap digital_code11 digital_code10
++ digital_code9 digital_code8 digital_code7 digital_code6 digital_code5 digital_code4
++ digital_code3 digital_code2 digital_code1 digital_code0 digital_cal_done digital_cal_range
++ digital_trim6 digital_trim5 digital_trim4 digital_trim3 digital_trim2 digital_trim1
++ digital_trim0 digital_drvp31 digital_drvp30 digital_drvp29 digital_drvp28 digital_drvp27
 + digital_drvp26 digital_drvp25 digital_drvp24 digital_drvp23 digital_drvp22 digital_drvp21
 + digital_drvp20 digital_drvp19 digital_drvp18 digital_drvp17 digital_drvp16 digital_drvp15
 + digital_drvp14 digital_drvp13 digital_drvp12 digital_drvp11 digital_drvp10 digital_drvp9
-+ digital_drvp8 digital_drvp7 digital_drvp6 digital_drvp5 digital_drvp4 digital_drvp3 digital_drvp2
-+ digital_drvp1 digital_drvp0 digital_drvn31 digital_drvn30 digital_drvn29 digital_drvn28
-+ digital_drvn27 digital_drvn26 digital_drvn25 digital_drvn24 digital_drvn23 digital_drvn22
-+ digital_drvn21 digital_drvn20 digital_drvn19 digital_drvn18 digital_drvn17 digital_drvn16
-+ digital_drvn15 digital_drvn14 digital_drvn13 digital_drvn12 digital_drvn11 digital_drvn10
-+ digital_drvn9 digital_drvn8 digital_drvn7 digital_drvn6 digital_drvn5 digital_drvn4 digital_drvn3
-+ digital_drvn2 digital_drvn1 digital_drvn0]
++ digital_drvp8 digital_drvp7 digital_drvp6 digital_drvp5 digital_drvp4 digital_drvp3
++ digital_drvp2 digital_drvp1 digital_drvp0 digital_drvn31 digital_drvn30 digital_drvn29
++ digital_drvn28 digital_drvn27 digital_drvn26 digital_drvn25 digital_drvn24 digital_drvn23
++ digital_drvn22 digital_drvn21 digital_drvn20 digital_drvn19 digital_drvn18 digital_drvn17
++ digital_drvn16 digital_drvn15 digital_drvn14 digital_drvn13 digital_drvn12 digital_drvn11
++ digital_drvn10 digital_drvn9 digital_drvn8 digital_drvn7 digital_drvn6 digital_drvn5
++ digital_drvn4 digital_drvn3 digital_drvn2 digital_drvn1 digital_drvn0]
 + controller_model
 
 * Delay and bridge SAMPLE
@@ -140,6 +146,8 @@ acontroller_drive [timed_drvp0 timed_drvp1 timed_drvp2 timed_drvp3 timed_drvp4 t
 * Delay and bridge the status outputs
 acontroller_delay_valid digital_valid timed_valid controller_status_delay
 acontroller_delay_swap digital_swap timed_swap controller_status_delay
+acontroller_delay_code11 digital_code11 timed_code11 controller_status_delay
+acontroller_delay_code10 digital_code10 timed_code10 controller_status_delay
 acontroller_delay_code9 digital_code9 timed_code9 controller_status_delay
 acontroller_delay_code8 digital_code8 timed_code8 controller_status_delay
 acontroller_delay_code7 digital_code7 timed_code7 controller_status_delay
@@ -150,6 +158,21 @@ acontroller_delay_code3 digital_code3 timed_code3 controller_status_delay
 acontroller_delay_code2 digital_code2 timed_code2 controller_status_delay
 acontroller_delay_code1 digital_code1 timed_code1 controller_status_delay
 acontroller_delay_code0 digital_code0 timed_code0 controller_status_delay
-acontroller_status [timed_valid timed_swap timed_code9 timed_code8 timed_code7 timed_code6
-+ timed_code5 timed_code4 timed_code3 timed_code2 timed_code1 timed_code0]
-+ [VALID SWAP CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] controller_status_output
+acontroller_status [timed_valid timed_swap timed_code11 timed_code10 timed_code9 timed_code8
++ timed_code7 timed_code6 timed_code5 timed_code4 timed_code3 timed_code2 timed_code1 timed_code0]
++ [VALID SWAP CODE11 CODE10 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] controller_status_output
+
+* Delay and bridge the calibration outputs
+* TRIM and the flags change with the swap state, so they take the status group's delays.
+acontroller_delay_cal_done digital_cal_done timed_cal_done controller_status_delay
+acontroller_delay_cal_range digital_cal_range timed_cal_range controller_status_delay
+acontroller_delay_trim6 digital_trim6 timed_trim6 controller_status_delay
+acontroller_delay_trim5 digital_trim5 timed_trim5 controller_status_delay
+acontroller_delay_trim4 digital_trim4 timed_trim4 controller_status_delay
+acontroller_delay_trim3 digital_trim3 timed_trim3 controller_status_delay
+acontroller_delay_trim2 digital_trim2 timed_trim2 controller_status_delay
+acontroller_delay_trim1 digital_trim1 timed_trim1 controller_status_delay
+acontroller_delay_trim0 digital_trim0 timed_trim0 controller_status_delay
+acontroller_calibration [timed_cal_done timed_cal_range timed_trim6 timed_trim5 timed_trim4
++ timed_trim3 timed_trim2 timed_trim1 timed_trim0]
++ [CAL_DONE CAL_RANGE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0] controller_status_output

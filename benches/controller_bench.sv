@@ -81,10 +81,12 @@ module controller_bench;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
+  logic        CAL = 1'b0;
   logic        COMP;
-  logic        SAMPLE, COMPARE, VALID, SWAP;
+  logic        SAMPLE, COMPARE, VALID, SWAP, CAL_DONE, CAL_RANGE;
   logic [31:0] DRVP, DRVN;
-  logic [9:0]  CODE;
+  logic [11:0] CODE;
+  logic [6:0]  TRIM;
   real         vin = 0.0;
 
   sar_controller controller (.*);
@@ -222,6 +224,10 @@ module controller_bench;
       if (SWAP !== expected_swap)
         miss($sformatf("SWAP %b", SWAP));
 
+      // Hold the calibration outputs at reset, since CAL stays low
+      if (TRIM !== 7'd0 || CAL_DONE !== 1'b0 || CAL_RANGE !== 1'b0)
+        miss($sformatf("TRIM %b, CAL_DONE %b, CAL_RANGE %b with CAL low", TRIM, CAL_DONE, CAL_RANGE));
+
       // Check the track pattern from the rotate cycle to the last track cycle
       if (expected_cycle == 4'd15 || expected_cycle <= 4'd3) begin
         if (DRVP !== track_word[expected_swap])
@@ -247,13 +253,14 @@ module controller_bench;
       end
 
       // Hold each code to the model's and load the next input
+      // With no calibration the 12-bit code is the decision code followed by two zero bits.
       if (expected_cycle == 4'd14) begin
         if (line >= lines) begin
           miss("the stimulus ran out");
           finish_bench();
         end
-        if (CODE !== 10'(line_code[expected_swap][line]))
-          miss($sformatf("CODE %0d, expected %0d for input %.6f V (line %0d)",
+        if (CODE !== {10'(line_code[expected_swap][line]), 2'b00})
+          miss($sformatf("CODE %0d, expected %0d x 4 for input %.6f V (line %0d)",
                          CODE, line_code[expected_swap][line], line_vin[line], line));
         checked[expected_swap]++;
         line++;

@@ -13,7 +13,7 @@ from hagstone.model import start_levels  # noqa: E402
 
 NAME = "controller_reset"
 SOURCES = [ROOT / "benches" / "controller_reset.sv", ROOT / "rtl" / "sar_controller.sv"]
-OUTPUT_BITS = 78
+OUTPUT_BITS = 93
 
 LINE_PATTERNS = {
     "unknown": re.compile(r"controller_reset: unknown (\w+(\[\d+\])?) at [\d.]+ ns, .+"),
@@ -68,7 +68,8 @@ def main():
     try:
         # Hold the reset state to swap state 0's start pattern
         hold_word = word(start_levels(0))
-        say(f"hold state in reset: SAMPLE, COMPARE, VALID, SWAP and CODE low, DRVP and DRVN {hold_word:08x}")
+        say(f"hold state in reset: SAMPLE, COMPARE, VALID, SWAP, CODE, TRIM, CAL_DONE, CAL_RANGE and the "
+            f"correction low, DRVP and DRVN {hold_word:08x}")
         output = run_icarus(NAME, SOURCES, folder, [f"+hold_word={hold_word:08x}"])
         result = parse(output)
     except BenchError as error:

@@ -7,15 +7,17 @@ module controller_reset;
   localparam real HALF_PERIOD = 31.25;
   localparam int RESET_CYCLES = 4;
   localparam int RUN_CYCLES = 34;
-  localparam int OUTPUT_BITS = 78;
+  localparam int OUTPUT_BITS = 93;
   localparam logic [31:0] DECISIONS = 32'hB5C3_9A61;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
   logic        COMP = 1'bx;
-  logic        SAMPLE, COMPARE, VALID, SWAP;
+  logic        CAL = 1'bx;
+  logic        SAMPLE, COMPARE, VALID, SWAP, CAL_DONE, CAL_RANGE;
   logic [31:0] DRVP, DRVN;
-  logic [9:0]  CODE;
+  logic [11:0] CODE;
+  logic [6:0]  TRIM;
 
   sar_controller controller (.*);
 
@@ -32,10 +34,12 @@ module controller_reset;
   int reset_edges = 0;
   int cycle = -1;
 
-  assign outputs = {SAMPLE, COMPARE, VALID, SWAP, CODE, DRVP, DRVN};
+  // Check the correction with the outputs, since reset must clear it
+  assign outputs = {controller.correction, CAL_DONE, CAL_RANGE, TRIM, SAMPLE, COMPARE, VALID, SWAP, CODE,
+                    DRVP, DRVN};
 
   // Hold state of cycle 15 in swap state 0, with the drivers in the track pattern
-  assign hold_state = {1'b0, 1'b0, 1'b0, 1'b0, 10'd0, hold_word, hold_word};
+  assign hold_state = {4'd0, 1'b0, 1'b0, 7'd0, 1'b0, 1'b0, 1'b0, 1'b0, 12'd0, hold_word, hold_word};
 
   always #(HALF_PERIOD) CLK = ~CLK;
 
@@ -43,11 +47,15 @@ module controller_reset;
   function automatic string output_name(input int index);
     if (index < 32) return $sformatf("DRVN[%0d]", index);
     if (index < 64) return $sformatf("DRVP[%0d]", index - 32);
-    if (index < 74) return $sformatf("CODE[%0d]", index - 64);
-    if (index == 74) return "SWAP";
-    if (index == 75) return "VALID";
-    if (index == 76) return "COMPARE";
-    return "SAMPLE";
+    if (index < 76) return $sformatf("CODE[%0d]", index - 64);
+    if (index == 76) return "SWAP";
+    if (index == 77) return "VALID";
+    if (index == 78) return "COMPARE";
+    if (index == 79) return "SAMPLE";
+    if (index < 87) return $sformatf("TRIM[%0d]", index - 80);
+    if (index == 87) return "CAL_RANGE";
+    if (index == 88) return "CAL_DONE";
+    return $sformatf("correction[%0d]", index - 89);
   endfunction
 
   // Look at every output bit, and in reset hold it to the hold state
@@ -88,17 +96,20 @@ module controller_reset;
     end
   end
 
-  // Drive COMP just after each falling edge
-  // It is unknown, high or low in reset, unknown in the cycles whose decisions are
+  // Drive COMP and CAL just after each falling edge
+  // COMP is unknown, high or low in reset, unknown in the cycles whose decisions are
   // ignored, and a fixed pattern of ones and zeros where a decision is registered.
+  // CAL takes the reset levels in turn and is high after release, so the search runs.
   always @(negedge CLK) begin
     #2;
-    if (RST_N === 1'b0)
+    if (RST_N === 1'b0) begin
       COMP = reset_levels[reset_edges % 4];
-    else if (cycle >= 0 && cycle % 16 >= 4 && cycle % 16 <= 13)
+      CAL  = reset_levels[(reset_edges + 1) % 4];
+    end else if (cycle >= 0 && cycle % 16 >= 4 && cycle % 16 <= 13) begin
       COMP = DECISIONS[cycle % 32];
-    else
+    end else begin
       COMP = 1'bx;
+    end
   end
 
   // Hold reset from time zero, release it, and run two conversions
@@ -111,6 +122,7 @@ module controller_reset;
     @(negedge CLK);
     #1;
     RST_N = 1'b1;
+    CAL = 1'b1;
     repeat (RUN_CYCLES) @(posedge CLK);
     #20;
     $display("controller_reset: checked %0d output bits at %0d points in reset and %0d after release",

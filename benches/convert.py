@@ -27,6 +27,8 @@ READ_OFFSET_NS = 14 * PERIOD_NS + 20.0
 LEVELS_V = list(np.linspace(-0.9, 0.9, 8))
 FULL_SCALE_LEVELS_V = [1.0, -1.0]
 BITS = 10
+FRACTION_BITS = 2
+CODE_BITS = BITS + FRACTION_BITS
 CODES_PER_VOLT = 2**BITS / 2.0
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "sar_cosim.so"
 
@@ -52,7 +54,7 @@ def input_pwl(levels, vcm, sign):
 def write_deck(folder, header, netlist, vdd, vref, vcm, levels):
     controller = include_text(environment("SIGNOFF_CORNER"), COSIM_LIBRARY)
     stop_ns = FIRST_START_NS + len(levels) * CONVERSION_NS
-    codes = " ".join(f"v(code{i})" for i in range(BITS))
+    codes = " ".join(f"v(code{i})" for i in range(CODE_BITS))
     deck = f"""* hagstone-sar conversion bench
 .include {header}
 .include {netlist}
@@ -83,7 +85,7 @@ VRESET RST_N 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
 XCORE VDD VSS VREF VIP VIN CLK SAMPLE COMPARE
 + {' '.join(f'DRVP{i}' for i in range(32))}
 + {' '.join(f'DRVN{i}' for i in range(32))}
-+ COMP COMPB sar_core
++ COMP COMPB {' '.join(f'TRIM{i}' for i in range(7))} sar_core
 
 {controller}
 * Relax the tolerances, since the XSPICE devices cut trtol to 1 for the whole run.
@@ -180,8 +182,13 @@ def main():
         read_ns = FIRST_START_NS + index * CONVERSION_NS + READ_OFFSET_NS
         if sample(time_s, valid, read_ns) < threshold:
             raise SystemExit(f"convert: VALID is low at {read_ns:.1f} ns, conversion {index}")
-        bits = [sample(time_s, code_bits[:, bit], read_ns) > threshold for bit in range(BITS)]
-        code = sum(1 << bit for bit, high in enumerate(bits) if high)
+        # Take the decision code from the 12-bit CODE, whose fraction is zero with CAL low
+        bits = [sample(time_s, code_bits[:, bit], read_ns) > threshold for bit in range(CODE_BITS)]
+        full_code = sum(1 << bit for bit, high in enumerate(bits) if high)
+        if full_code % 2**FRACTION_BITS:
+            raise SystemExit(f"convert: CODE is {full_code} at {read_ns:.1f} ns, conversion {index}, with fraction "
+                             "bits set although CAL is low")
+        code = full_code >> FRACTION_BITS
         state = int(sample(time_s, swap, read_ns) > threshold)
         codes.append(code)
         swaps.append(state)

@@ -68,8 +68,14 @@ def bridge_values(group, fraction):
     return values
 
 
-def include_text(corner, library=COSIM_LIBRARY, delays=DELAYS, include=INCLUDE):
-    """benches/controller.inc for one simulation corner, with the library and the flow's delays."""
+def include_text(corner, library=COSIM_LIBRARY, delays=DELAYS, include=INCLUDE, calibrate="0"):
+    """benches/controller.inc for one simulation corner, with the library and the flow's delays.
+
+    calibrate is the value of the source on CAL in the deck's own syntax, such as a PWL that
+    raises it; the default holds CAL low.
+    """
+    if not isinstance(calibrate, str) or not calibrate.strip() or "\n" in calibrate:
+        raise ControllerError(f"CAL needs a source value on one line, not {calibrate!r}")
     if corner not in TIMING_CORNERS:
         raise ControllerError(f"no controller timing for corner {corner!r}; the known corners are "
                               f"{', '.join(TIMING_CORNERS)}")
@@ -79,6 +85,9 @@ def include_text(corner, library=COSIM_LIBRARY, delays=DELAYS, include=INCLUDE):
     if "COSIM_LIBRARY" not in text:
         raise ControllerError(f"{include} has no COSIM_LIBRARY to fill in")
     text = text.replace("COSIM_LIBRARY", str(library))
+    if not re.search(r"\bCAL_LEVEL\b", text):
+        raise ControllerError(f"{include} has no CAL_LEVEL to fill in")
+    text = re.sub(r"\bCAL_LEVEL\b", lambda match: calibrate.strip(), text)
 
     # Fill in each group's delays
     for group in GROUPS:

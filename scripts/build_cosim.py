@@ -22,8 +22,9 @@ LIBRARY = BUILD / "sar_cosim.so"
 # Name the deck node of each wrapper bit, top bit first
 NODE_PREFIX = "digital_"
 PORT_BITS = {
-    "inputs": ["clk", "rst_n", "comp"],
-    "status": ["sample", "compare", "valid", "swap"] + [f"code{i}" for i in range(9, -1, -1)],
+    "inputs": ["clk", "rst_n", "comp", "cal"],
+    "status": ["sample", "compare", "valid", "swap"] + [f"code{i}" for i in range(11, -1, -1)],
+    "calibration": ["cal_done", "cal_range"] + [f"trim{i}" for i in range(6, -1, -1)],
     "drvp": [f"drvp{i}" for i in range(31, -1, -1)],
     "drvn": [f"drvn{i}" for i in range(31, -1, -1)],
 }

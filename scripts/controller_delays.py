@@ -30,12 +30,13 @@ CORNERS = {"slow": "SLOW_LIB_FILES", "typical": "TYP_LIB_FILES", "fast": "FAST_L
 THRESHOLDS = ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
               "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")
 
-# Output ports of each group, 78 in all
+# Output ports of each group, 89 in all
 GROUP_PORTS = {
     "sample": ["SAMPLE"],
     "compare": ["COMPARE"],
     "drive": [f"DRVP[{i}]" for i in range(32)] + [f"DRVN[{i}]" for i in range(32)],
-    "status": ["VALID", "SWAP"] + [f"CODE[{i}]" for i in range(10)],
+    "status": (["VALID", "SWAP", "CAL_DONE", "CAL_RANGE"] + [f"CODE[{i}]" for i in range(12)]
+               + [f"TRIM[{i}]" for i in range(7)]),
 }
 
 OUTPUT_LINE = re.compile(r"output (\S+) (rise|fall) (\S+) (\S+)")

@@ -1,12 +1,18 @@
-"""Controller bench and reset test readers"""
+"""Controller, reset and calibration bench readers"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import controller_bench, controller_reset
+from benches import calibration_bench, controller_bench, controller_reset
 from benches.controller_bench import BenchError
 from hagstone.model import PIECE_UNITS, Parameters, driver_words, start_levels, track_levels
 
+ROOT = Path(__file__).resolve().parents[1]
 MAIN_LINES = 4
 RESETS = 2
 
@@ -19,7 +25,7 @@ BENCH_SUMMARY = [
 ]
 
 RESET_SUMMARY = [
-    "controller_reset: checked 78 output bits at 7 points in reset and 68 after release",
+    "controller_reset: checked 93 output bits at 7 points in reset and 68 after release",
 ]
 
 
@@ -102,7 +108,7 @@ def test_reset_names_bits_off_the_hold_state():
     (reset_output([], summary=[]), "no tally of checks"),
     (reset_output([]).replace("7 points in reset", "0 points in reset"), "no check in reset"),
     (reset_output([]).replace("68 after release", "0 after release"), "no check after release"),
-    (reset_output([]).replace("78 output bits", "77 output bits"), "a bit left out"),
+    (reset_output([]).replace("93 output bits", "92 output bits"), "a bit left out"),
     (reset_output([], wrong=["COMPARE"], counted_wrong=0), "a count below the wrong bits named"),
     (reset_output([], wrong=["COMPARE", "COMPARE"]), "a wrong bit named twice"),
     (reset_output([]).replace("controller_reset: counted 0 output bits off the hold state in reset\n", ""),
@@ -159,3 +165,102 @@ def test_input_on_a_decision_is_nudged():
     assert vin[0] == pytest.approx(controller_bench.NUDGE_V)
     assert vin[1] == 0.1234567
     assert codes[0][1] == codes[1][1] == 575
+
+
+def small_scenarios():
+    # One calibration of a converter with no offset, ending at line 8423, then one conversion
+    scenario = calibration_bench.Scenario("nominal", offset=0, planted=0, seed=5)
+    scenario.lines = [calibration_bench.Line(0, 1, 0, 0, 0, 0, 0, 0, 0, 0) for _ in range(8424)]
+    scenario.lines[8423].valid = 1
+    scenario.calibrations = [(8423, 0, 12, 0, 0)]
+    return [scenario]
+
+
+def calibration_output(misses=0, done="trim 0, difference 12, correction 0, range 0", end=True, counted=None):
+    lines = ["calibration_bench: loaded 1 scenarios and 8424 lines from stimulus",
+             "calibration_bench: scenario nominal started with offset 0, planted 0, seed 5"]
+    lines += [f"calibration_bench: miss at {100 + i}.00 ns, scenario nominal, line 3, cycle 14: CODE 8, "
+              "expected 12 for input 0 (swap 1)" for i in range(misses)]
+    lines += [f"calibration_bench: line 8423 calibrated to {done}",
+              "calibration_bench: scenario nominal done, 0 misses so far",
+              "calibration_bench: checked 8424 conversions, 1 valid codes and 134780 cycles",
+              "calibration_bench: checked 0 resets",
+              f"calibration_bench: counted {misses if counted is None else counted} misses"]
+    if end:
+        lines += ["calibration_bench: end of bench"]
+    return "\n".join(lines) + "\n"
+
+
+def test_calibration_bench_counts_misses_and_calibrations():
+    say("reading a calibration bench output with no miss and one with two")
+    clean = calibration_bench.parse(calibration_output(), small_scenarios())
+    assert clean["misses"] == 0 and clean["disagreements"] == [] and clean["calibrations"] == 1
+    assert calibration_bench.parse(calibration_output(misses=2), small_scenarios())["misses"] == 2
+
+
+def test_calibration_bench_flags_a_different_calibration():
+    say("reading a calibration that ended with another D than the script's")
+    result = calibration_bench.parse(calibration_output(done="trim 0, difference 13, correction 0, range 0"),
+                                     small_scenarios())
+    assert len(result["disagreements"]) == 1
+
+
+@pytest.mark.parametrize("output, reason", [
+    (calibration_output(end=False), "no end marker"),
+    (calibration_output(misses=1, counted=0), "a count below the misses printed"),
+    (calibration_output().replace("checked 8424 conversions", "checked 8423 conversions"), "a conversion unchecked"),
+    (calibration_output().replace("1 valid codes", "0 valid codes"), "a valid code unchecked"),
+    (calibration_output().replace("checked 0 resets", "checked 1 resets"), "a reset not asked for"),
+    (calibration_output().replace("scenario nominal started", "scenario other started"), "a scenario missing"),
+    (calibration_output().replace("difference 12", "difference x"), "an unknown difference"),
+    ("", "no output"),
+])
+def test_calibration_bench_refuses_bad_output(output, reason):
+    say(f"expecting a refusal for {reason}")
+    with pytest.raises(BenchError):
+        calibration_bench.parse(output, small_scenarios())
+
+
+def test_calibration_converter_moves_do_not_depend_on_earlier_decisions():
+    say("checking the bench converter's move steps against the model's driver words for all-zero decisions")
+    generator = np.random.default_rng(calibration_bench.SEED)
+    weights = calibration_bench.draw_weights(generator)
+    converter = calibration_bench.Converter(*weights, offset=0, planted=0, seed=1)
+    mask = calibration_bench.lift_mask()
+    for swap in (0, 1):
+        held = [bool(level) and not (mask >> k) & 1 for k, level in enumerate(start_levels(swap))]
+
+        def plate(decisions):
+            drvp, drvn = driver_words(decisions, swap)
+            return (calibration_bench.side_counts(weights[0], drvp, held)
+                    - calibration_bench.side_counts(weights[1], drvn, held))
+
+        assert converter.base[swap] == plate([])
+        for j in range(9):
+            for d in (False, True):
+                assert converter.moves[swap][j][int(d)] == plate([False] * j + [d]) - plate([False] * j)
+
+    # Take the MSB move as about 256 LSB, and the base as the lift pieces' difference alone
+    assert abs(converter.moves[0][0][1] + 256 * calibration_bench.LSB) < 256 * calibration_bench.LSB * 0.002
+    assert converter.base[0] == weights[0][0] - weights[1][0]
+
+
+def test_calibration_noise_generator_known_values():
+    # xorshift32 from 1 gives 270369, and 4 bytes summing to 510 give no noise
+    say("checking the bench's noise generator against known values")
+    assert calibration_bench.next_state(1) == 270369
+    assert calibration_bench.noise_of(0x80807F7F, 2) == 0
+    assert calibration_bench.noise_of(0xFFFFFFFF, 2) == 1020
+
+
+def test_calibration_bench_runs_clean(tmp_path):
+    say("running the calibration bench, five calibrations in Icarus, about 40 s")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "calibration_bench.py")], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout[-3000:] + result.stderr[-3000:])
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures["mismatches"] == "0"
+    assert figures["calibrations"] == "5"
+    assert int(figures["conversions"]) > 5 * 8423

@@ -13,7 +13,7 @@ from hagstone.ngspice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "sar_cosim.so"
-DECK = ROOT / "tests" / "cases" / "controller_sequence.sp"
+DECK = ROOT / "tests" / "cases" / "controller_calibration_sequence.sp"
 INCLUDE = ROOT / "benches" / "controller.inc"
 RUN = ROOT / "build" / "controller" / "sequence"
 CORNER = "tt"
@@ -24,9 +24,13 @@ PERIOD = 62.5e-9
 FIRST_EDGE = 10.5e-9
 RESET_EDGES = range(0, 4)
 CONVERSIONS = [
-    {"first_edge": 4, "swap": 0, "decisions": [1, 0, 1, 1, 0, 0, 1, 1, 1, 0]},
-    {"first_edge": 20, "swap": 1, "decisions": [0, 1, 1, 0, 1, 0, 0, 1, 0, 1]},
+    {"first_edge": 4, "swap": 0, "decisions": [1, 0, 1, 1, 0, 0, 1, 1, 1, 0], "cal": 0},
+    {"first_edge": 20, "swap": 1, "decisions": [0, 1, 1, 0, 1, 0, 0, 1, 0, 1], "cal": 0},
+    {"first_edge": 36, "swap": 0, "decisions": [1] * 10, "cal": 1},
 ]
+
+# Raise CAL between conversions 2 and 3, so that the controller reads it at edge 36
+CAL_SOURCE = "pwl(0 0 2210n 0 2211n {vdd})"
 
 # Sample each cycle in the settle half and at its end
 SAMPLE_OFFSETS = (25e-9, 58e-9)
@@ -162,7 +166,7 @@ def run_sequence(library):
         shutil.rmtree(RUN)
     RUN.mkdir(parents=True)
     shutil.copy(DECK, RUN / DECK.name)
-    (RUN / INCLUDE.name).write_text(include_text(CORNER, library))
+    (RUN / INCLUDE.name).write_text(include_text(CORNER, library, calibrate=CAL_SOURCE))
 
     # Start ngspice in the run folder with its own start-up file, not the caller's
     write_spiceinit(RUN)
@@ -170,7 +174,7 @@ def run_sequence(library):
     with open(RUN / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", DECK.name], cwd=RUN, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=300)
-    raw = RUN / "controller_sequence.raw"
+    raw = RUN / "controller_calibration_sequence.raw"
     assert result.returncode == 0 and raw.exists(), f"ngspice failed, see {RUN / 'ngspice.log'}"
     log_text = (RUN / "ngspice.log").read_text(errors="replace").lower()
     for word in ("cannot open", "failed to load", "mismatched"):
@@ -204,15 +208,20 @@ def check_sequence(waves):
                   sum(hold_p[b] << b for b in range(32)), 8)
             check(f"{where} DRVN", waves.word("drvn", 32, time),
                   sum(hold_n[b] << b for b in range(32)), 8)
-            for node in ("sample", "compare", "valid", "swap"):
+            for node in ("sample", "compare", "valid", "swap", "cal_done", "cal_range"):
                 check(f"{where} {node.upper()}", waves.level(node, time), 0, 1)
-            check(f"{where} CODE", waves.word("code", 10, time), 0, 3)
+            check(f"{where} CODE", waves.word("code", 12, time), 0, 3)
+            check(f"{where} TRIM", waves.word("trim", 7, time), 0, 2)
 
-    # Check every cycle of both conversions
+    # Check every cycle of the conversions, the third one calibrating
+    # CODE is the decision code followed by two zero bits, since no calibration has ended.
     for conversion in CONVERSIONS:
         code = int("".join(str(d) for d in conversion["decisions"]), 2)
-        say(f"checking conversion in swap state {conversion['swap']} with decisions "
-            f"{code:010b}: SAMPLE, COMPARE, DRVP and DRVN in cycles 0 to 15, CODE, SWAP and VALID")
+        start = edge_time(conversion["first_edge"]) - 2e-9
+        check(f"CAL before edge {conversion['first_edge']}", waves.level("cal", start), conversion["cal"], 1)
+        say(f"checking conversion in swap state {conversion['swap']} with decisions {code:010b} and CAL "
+            f"{conversion['cal']}: SAMPLE, COMPARE, DRVP and DRVN in cycles 0 to 15, CODE, SWAP, VALID, TRIM "
+            "and the flags")
         for cycle in range(16):
             want = expected_cycle(conversion, cycle)
             for offset in SAMPLE_OFFSETS:
@@ -222,9 +231,12 @@ def check_sequence(waves):
                 check(f"{where} COMPARE", waves.level("compare", time), want["compare"], 1)
                 check(f"{where} DRVP", waves.word("drvp", 32, time), want["drvp"], 8)
                 check(f"{where} DRVN", waves.word("drvn", 32, time), want["drvn"], 8)
-                check(f"{where} VALID", waves.level("valid", time), int(cycle == 14), 1)
+                check(f"{where} VALID", waves.level("valid", time), int(cycle == 14 and not conversion["cal"]), 1)
+                check(f"{where} TRIM", waves.word("trim", 7, time), 0, 2)
+                check(f"{where} CAL_DONE", waves.level("cal_done", time), 0, 1)
+                check(f"{where} CAL_RANGE", waves.level("cal_range", time), 0, 1)
                 if cycle == 14:
-                    check(f"{where} CODE", waves.word("code", 10, time), code, 3)
+                    check(f"{where} CODE", waves.word("code", 12, time), code << 2, 3)
                     check(f"{where} SWAP", waves.level("swap", time), conversion["swap"], 1)
 
     for failure in failures:
@@ -291,7 +303,7 @@ def test_controller_sequence(library):
     waves = run_sequence(library)
     failures = check_sequence(waves) + check_edges(waves)
     assert not failures, f"{len(failures)} mismatches, first: {failures[0]}"
-    say("both conversions, the reset hold state and the flow's edge times match")
+    say("the three conversions, the reset hold state and the flow's edge times match")
 
 
 def delay_record(tmp_path, skip=None, corners=("typical", "slow", "fast")):
@@ -332,6 +344,21 @@ def test_incomplete_record_fails(tmp_path):
         include_text("tt", "/lib/sar_cosim.so", delays=delay_record(tmp_path, corners=("slow", "fast")))
     with pytest.raises(ControllerError):
         include_text("tt", "/lib/sar_cosim.so", delays=tmp_path / "absent.toml")
+
+
+def test_include_holds_cal_low_unless_told(tmp_path):
+    say("filling CAL's source: low by default, a bench's PWL when given, and refusals")
+    delays = delay_record(tmp_path)
+    assert "VCALIBRATE CAL 0 0\n" in include_text("tt", "/lib/sar_cosim.so", delays=delays)
+    raised = include_text("tt", "/lib/sar_cosim.so", delays=delays, calibrate=CAL_SOURCE)
+    assert f"VCALIBRATE CAL 0 {CAL_SOURCE}\n" in raised and "CAL_LEVEL" not in raised
+    for value in ("", "0\nVX 1 0 1", None):
+        with pytest.raises(ControllerError):
+            include_text("tt", "/lib/sar_cosim.so", delays=delays, calibrate=value)
+    include = tmp_path / "controller.inc"
+    include.write_text(INCLUDE.read_text().replace("CAL_LEVEL", "0"))
+    with pytest.raises(ControllerError):
+        include_text("tt", "/lib/sar_cosim.so", delays=delays, include=include)
 
 
 def test_too_short_arrival_fails(tmp_path):

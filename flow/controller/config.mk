@@ -28,7 +28,7 @@ export MAKE_TRACKS = $(CONTROLLER_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(CONTROLLER_FLOW_DIR)/fastroute.tcl
 
 # Keep clock buffers within the fanout limit of 8, with no dummy loads
-# CTS_ARGS replaces the stock arguments. With 82 registers a buffer every 100 um left the root
+# CTS_ARGS replaces the stock arguments. With 82 registers (161 since the calibration) a buffer every 100 um left the root
 # driving 16 leaf buffers, and 50 um gives the tree a middle level. Dummy loads would leave
 # outputs without parasitics, which the timing refuses.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \

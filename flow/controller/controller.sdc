@@ -21,6 +21,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports RST_N]
 set_input_delay -clock clk -min 0 [get_ports RST_N]
 
+# Budget CAL as the reset, from the same registers
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports CAL]
+set_input_delay -clock clk -min 0 [get_ports CAL]
+
 # Take COMP from the falling edge
 # The comparator fires on the falling edge and the latch holds its decision through the next rising edge.
 # The 25 ns are the comparator's 20 ns decision budget and 5 ns for the latch.
@@ -34,8 +38,9 @@ set array_outputs [get_ports {SAMPLE COMPARE DRVP[*] DRVN[*]}]
 set_output_delay -clock clk -max [expr {$clk_period - 5.0}] $array_outputs
 set_output_delay -clock clk -min 0 $array_outputs
 
-# Budget the code outputs at 20% of the period
-set code_outputs [get_ports {CODE[*] VALID SWAP}]
+# Budget the code, trim and calibration outputs at 20% of the period
+# TRIM changes in the rotate cycle, five cycles before the comparator next decides.
+set code_outputs [get_ports {CODE[*] VALID SWAP TRIM[*] CAL_DONE CAL_RANGE}]
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] $code_outputs
 set_output_delay -clock clk -min 0 $code_outputs
 
