@@ -81,11 +81,11 @@ delays:
 # Run the error and noise model at every corner
 model: $(COSIM) $(ARRAY)
 	signoff sim signoff/hagstone_sar.toml model -j 3 --out build/signoff/model
-	@grep -h '^\(dnl_worst_lsb\|sndr_db\|sfdr_db\|cpu_s\) =' build/signoff/model/spec/model/*/command.log
+	@grep -h '^\(dnl_worst_lsb\|sndr_db\|sfdr_db\|sndr_raw_db\|sfdr_raw_db\|cpu_s\) =' build/signoff/model/spec/model/*/command.log
 
 # Record long model runs from the last make model
 sndr-long:
-	$(PYTHON) scripts/sndr_long.py
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/sndr_long.py --jobs 3
 
 # Write the datasheet from the last runs and long records
 SIGNOFF_RUNS ?= build/signoff/hagstone_sar

@@ -55,19 +55,35 @@ def main():
     try:
         dnl = model.dnl_by_seed(parameters, SEEDS, rotation=True)
         dnl_fixed = model.dnl_by_seed(parameters, SEEDS, rotation=False)
-        spectra, tone_codes = model.tone_by_seed(parameters, SEEDS)
     except MeasurementError as error:
         raise SystemExit(f"model: {error}") from None
+
+    # Calibrate each seed as the controller does, then convert the tone
+    print(f"model: calibrating {len(SEEDS)} seeds with a trim step of {parameters.trim_step * 1e3:.4f} mV", flush=True)
+    try:
+        calibrations = model.calibrate_seeds(parameters, SEEDS)
+        spectra, raw_spectra, tone_codes = model.calibrated_tone_by_seed(parameters, SEEDS, calibrations)
+    except (MeasurementError, ValueError) as error:
+        raise SystemExit(f"model: {error}") from None
+    difference = calibrations.difference / 4096.0
+    print(f"model: trim words {calibrations.trim.min()} to {calibrations.trim.max()}, "
+          f"state difference {difference.min():+.3f} to {difference.max():+.3f} LSB, "
+          f"corrections {calibrations.correction.min():+d} to {calibrations.correction.max():+d} quarter LSB, "
+          f"range flag on {int(calibrations.cal_range.sum())} seeds", flush=True)
     worst_dnl = np.abs(dnl).max(axis=1)
     worst_fixed = np.abs(dnl_fixed).max(axis=1)
     sndr = np.array([spectrum.sndr_db for spectrum in spectra])
     sfdr = np.array([spectrum.sfdr_db for spectrum in spectra])
+    sndr_raw = np.array([spectrum.sndr_db for spectrum in raw_spectra])
+    sfdr_raw = np.array([spectrum.sfdr_db for spectrum in raw_spectra])
     dnl_seed = int(np.argmax(worst_dnl))
     tone_seed = int(np.argmin(sndr))
     print(f"model: worst DNL {worst_dnl.max():.3f} LSB with rotation (seed {dnl_seed}), "
           f"{worst_fixed.max():.3f} LSB in swap state 0 alone", flush=True)
     print(f"model: SNDR {sndr.min():.2f} to {sndr.max():.2f} dB, SFDR {sfdr.min():.2f} to {sfdr.max():.2f} dB "
-          f"over {len(spectra)} seeds", flush=True)
+          f"over {len(spectra)} seeds, calibrated 12-bit output", flush=True)
+    print(f"model: SNDR {sndr_raw.min():.2f} to {sndr_raw.max():.2f} dB, SFDR {sfdr_raw.min():.2f} to "
+          f"{sfdr_raw.max():.2f} dB, raw 10-bit output", flush=True)
 
     # Keep the worst seeds' curves for the datasheet
     record = {
@@ -82,6 +98,14 @@ def main():
         "dnl_fixed": dnl_fixed[dnl_seed].round(4).tolist(),
         "sndr_db": sndr.round(3).tolist(),
         "sfdr_db": sfdr.round(3).tolist(),
+        "sndr_raw_db": sndr_raw.round(3).tolist(),
+        "sfdr_raw_db": sfdr_raw.round(3).tolist(),
+        "calibration": {
+            "trim": calibrations.trim.tolist(),
+            "difference": calibrations.difference.tolist(),
+            "correction": calibrations.correction.tolist(),
+            "cal_range": calibrations.cal_range.astype(int).tolist(),
+        },
         "tone_seed": tone_seed,
         "sampled_h3_dbc": harmonic,
         "tone_codes": tone_codes[tone_seed].tolist(),
@@ -95,6 +119,9 @@ def main():
     print(f"dnl_worst_lsb = {worst_dnl.max():.4f}")
     print(f"sndr_db = {sndr.min():.3f}")
     print(f"sfdr_db = {sfdr.min():.3f}")
+    print(f"sndr_raw_db = {sndr_raw.min():.3f}")
+    print(f"sfdr_raw_db = {sfdr_raw.min():.3f}")
+    print(f"cal_range_seeds = {int(calibrations.cal_range.sum())}")
     print(f"sampled_h3_dbc = {harmonic:.2f}")
     print(f"unit_spread_pct = {log['unit_spread_pct']:.4f}")
     print(f"cpu_s = {cpu:.1f}")

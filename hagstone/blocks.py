@@ -199,6 +199,16 @@ def comparator(folder, header, netlist, cells):
     return noise, offset
 
 
+def trim_step(folder, header, netlist, cells):
+    """The comparator trim's mean step a word, in volts, from the sweep deck's two ends."""
+    output, _ = run_ngspice(folder, "comparator_trim_sweep",
+                            plain_deck(BENCHES / "comparator_trim_sweep.sp", header, netlist, cells))
+    step = printed(output, "step_mean_mv", "comparator_trim_sweep") * 1e-3
+    if step <= 0.0:
+        raise BlockRunError(f"comparator_trim_sweep: the trim's mean step is {step * 1e3:.4f} mV, not above zero")
+    return step
+
+
 def settling(folder, header, netlist, cells):
     """Settling time of the weight-256 move to 0.5 LSB, in seconds, from the settle deck."""
     output, _ = run_ngspice(folder, "dac_settle", plain_deck(BENCHES / "dac_settle.sp", header, netlist, cells))

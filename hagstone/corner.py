@@ -126,13 +126,14 @@ def measure(folder, header, netlist, vdd, vref, vcm, full=True, corner_name=None
     # Start the runs that need no other block's figure
     # They run beside the array, comparator and transfer runs, one ngspice process each, so the
     # bench's wall time is about that of the transfer run.
-    pool = ThreadPoolExecutor(max_workers=4) if full else None
+    pool = ThreadPoolExecutor(max_workers=5) if full else None
     if full:
         side_runs = {
             "settle": pool.submit(blocks.settling, folder, header, netlist, cells),
             "hold": pool.submit(blocks.hold_drift, folder, header, netlist, cells),
             "sampling": pool.submit(run_sampling, folder / "sampling", header, netlist, vdd, vref, vcm),
             "unit": pool.submit(blocks.unit_sigma, folder, header),
+            "trim": pool.submit(blocks.trim_step, folder, header, netlist, cells),
         }
     try:
         return corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperature, log,
@@ -213,4 +214,9 @@ def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperatur
     log["unit_ff"] = unit * 1e15
     log["unit_sigma_percent"] = sigma * 100
     log["unit_spread_pct"] = blocks.unit_spread_pct(netlist, unit_capacitance=unit)
+
+    # Take the offset trim's step for the calibration
+    step = side_runs["trim"].result()
+    parameters = replace(parameters, trim_step=step)
+    log["trim_step_mv"] = step * 1e3
     return parameters, log

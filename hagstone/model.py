@@ -125,6 +125,7 @@ class Parameters:
     piece_units: np.ndarray = field(default_factory=lambda: PIECE_UNITS.copy())
     unit_capacitance: float = 0.0
     unit_sigma: float = 0.0                # relative sigma of one unit
+    trim_step: float = 0.0                 # comparator threshold a trim word, mean over the word's range
     source: str = "model"
 
     @property
@@ -285,12 +286,15 @@ def attenuation_at(parameters, held):
     return np.interp(held, parameters.attenuation_levels, parameters.attenuation)
 
 
-def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, with_noise=True, slope=None):
+def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, with_noise=True, slope=None,
+            threshold=None):
     """Codes of differential inputs vin, shape (rows, samples), one row a set of piece capacitances.
 
     swap gives each sample's swap state. Noise is drawn from generator when with_noise is set.
     slope, the input's rate of change at each sampling edge in V/s, adds the sampled error of the
-    switch run; held inputs leave it out.
+    switch run; held inputs leave it out. threshold, in volts and shaped like the codes or
+    broadcast to them, raises the comparator's threshold at each conversion, as the offset trim
+    does; None leaves it out.
     """
     piece_p = parameters.piece_p[None, :] if piece_p is None else np.atleast_2d(piece_p)
     piece_n = parameters.piece_n[None, :] if piece_n is None else np.atleast_2d(piece_n)
@@ -300,6 +304,8 @@ def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, w
     vin = np.broadcast_to(vin, (rows, samples))
     if with_noise and generator is None:
         raise ValueError("noise needs a seeded generator")
+    if threshold is not None:
+        threshold = np.broadcast_to(np.asarray(threshold, dtype=float), (rows, samples))
 
     # Sample, with kT/C of both plates
     held = parameters.sampling_offset + parameters.sampling_gain * vin
@@ -336,6 +342,8 @@ def convert(parameters, vin, swap, piece_p=None, piece_n=None, generator=None, w
     for bit in range(BITS):
         seen = plate - parameters.settle_residue * last_step + drift * (bit + 1) / BITS
         seen = seen + parameters.comparator_offset
+        if threshold is not None:
+            seen = seen - threshold
         if with_noise and parameters.comparator_noise > 0.0:
             seen = seen + parameters.comparator_noise * generator.standard_normal((rows, samples))
         decision = seen > 0.0
@@ -426,8 +434,11 @@ def tone_slope(parameters, samples=TONE_SAMPLES, cycles=TONE_CYCLES, dbfs=TONE_D
     return amplitude * omega * np.cos(phase + 0.1)
 
 
-def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0, slope=None):
-    """Codes of one record for each seed, rows in seed order, the seeds taken a chunk at a time."""
+def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0, slope=None, trims=None):
+    """Codes of one record for each seed, rows in seed order, the seeds taken a chunk at a time.
+
+    trims, one trim word a seed, sets each seed's comparator trim; None leaves the trim at zero.
+    """
     seeds = list(seeds)
     swap = alternating_swap(len(vin)) if rotation else np.zeros(len(vin), dtype=int)
     codes = np.empty((len(seeds), len(vin)), dtype=int)
@@ -435,9 +446,54 @@ def seed_codes(parameters, seeds, vin, rotation=True, with_noise=True, purpose=0
         chunk = seeds[start:start + SEED_CHUNK]
         piece_p, piece_n = draw_pieces(parameters, chunk)
         generator = np.random.default_rng([20261224, purpose, *chunk])
+        threshold = None
+        if trims is not None:
+            threshold = (np.asarray(trims[start:start + len(chunk)], dtype=float) * parameters.trim_step)[:, None]
         codes[start:start + len(chunk)] = convert(parameters, vin[None, :], swap, piece_p, piece_n,
-                                                  generator=generator, with_noise=with_noise, slope=slope)
+                                                  generator=generator, with_noise=with_noise, slope=slope,
+                                                  threshold=threshold)
     return codes
+
+
+# Draw the calibration's noise apart from every record's
+CALIBRATION_PURPOSE = 9000
+
+
+@dataclass
+class SeedCalibrations:
+    """What the controller's calibration leaves in each seed's converter."""
+
+    trim: np.ndarray          # searched trim word
+    difference: np.ndarray    # D, state 1's code sum less state 0's over the sweep
+    correction: np.ndarray    # quarter LSB taken from state 1's codes
+    cal_range: np.ndarray     # the range flag
+
+
+def calibrate_seeds(parameters, seeds, with_noise=True):
+    """Run the controller's calibration on each seed's converter, with both inputs at one level."""
+    from hagstone import calibration
+
+    if not parameters.trim_step > 0.0:
+        raise ValueError(f"trim step is {parameters.trim_step}: the calibration needs the trim's measured step")
+    seeds = list(seeds)
+    results = []
+    for start in range(0, len(seeds), SEED_CHUNK):
+        chunk = seeds[start:start + SEED_CHUNK]
+        piece_p, piece_n = draw_pieces(parameters, chunk)
+        generator = np.random.default_rng([20261224, CALIBRATION_PURPOSE, *chunk])
+        oracle = calibration.model_oracle(parameters, parameters.trim_step, piece_p, piece_n, generator, with_noise)
+        results.append(calibration.calibrate(oracle, rows=len(chunk)))
+    return SeedCalibrations(*(np.concatenate([getattr(result, name) for result in results])
+                              for name in ("trim", "difference", "correction", "cal_range")))
+
+
+def calibrated_codes(parameters, seeds, vin, calibrations, with_noise=True, purpose=0, slope=None):
+    """The 12-bit codes and the 10-bit decision codes of a record, each seed with its calibration."""
+    from hagstone import calibration
+
+    codes = seed_codes(parameters, seeds, vin, True, with_noise, purpose, slope, trims=calibrations.trim)
+    fine = calibration.correct(codes, alternating_swap(len(vin)), calibrations.correction)
+    return fine, codes
 
 
 def dnl_by_seed(parameters, seeds, rotation=True, with_noise=True):
@@ -454,6 +510,18 @@ def tone_by_seed(parameters, seeds, with_noise=True):
 
     codes = seed_codes(parameters, seeds, tone(parameters), True, with_noise, purpose=2, slope=tone_slope(parameters))
     return [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in codes], codes
+
+
+def calibrated_tone_by_seed(parameters, seeds, calibrations, with_noise=True):
+    """Spectrum figures of the tone on the calibrated 12-bit codes and on the raw 10-bit codes."""
+    from hagstone import calibration
+    from hagstone.measure import coherent_spectrum
+
+    fine, raw = calibrated_codes(parameters, seeds, tone(parameters), calibrations, with_noise, purpose=2,
+                                 slope=tone_slope(parameters))
+    fine_spectra = [coherent_spectrum(row / 2.0**calibration.FRACTION_BITS, TONE_CYCLES) for row in fine]
+    raw_spectra = [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in raw]
+    return fine_spectra, raw_spectra, fine
 
 
 def code_position(parameters, level, swap, span=None, steps=40):

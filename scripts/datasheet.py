@@ -48,9 +48,12 @@ PORTS = [
     ("VIP, VIN", "analog input", "2 Vpp differential about 0.5 V, sampled on the top plates"),
     ("CLK", "input", "16 MHz, one conversion every 16 periods"),
     ("RST_N", "input", "low holds the converter in its hold state"),
-    ("CODE[9:0]", "output", "offset binary, 512 at zero input"),
-    ("VALID", "output", "high for the period in which CODE is new"),
+    ("CAL", "input", "high at reset release starts the calibration, with VIP and VIN at one level"),
+    ("CODE[11:0]", "output", "offset binary in quarter LSB, 2048 at zero input, the decision code less the correction in state 1"),
+    ("VALID", "output", "high for the period in which CODE is new, low through the calibration"),
     ("SWAP", "output", "swap state of the conversion on CODE"),
+    ("CAL_DONE", "output", "high once the calibration has ended, until reset"),
+    ("CAL_RANGE", "output", "high with CAL_DONE where the trim or the correction reached its end"),
 ]
 
 TIMING = [
@@ -179,13 +182,15 @@ def long_table(path):
         return "No long model record was found, so this section is empty. Run `make sndr-long` to fill it."
     record = json.loads(path.read_text())
     lines = [f"Each line is {record['results'][0]['seeds']} mismatch and noise seeds of {record['samples']} points, "
-             "with rotation.", "",
+             "with rotation, each seed calibrated once before its tones. The raw columns are the 10-bit code "
+             "without the swap-state correction.", "",
              "| Corner | Tone (dBFS) | Frequency (kHz) | SNDR worst (dB) | SNDR median (dB) | SFDR worst (dB) | "
-             "Seeds below 56 dB |", "|---|---|---|---|---|---|---|"]
+             "Raw SNDR worst (dB) | Raw SFDR worst (dB) | Seeds below 58 dB |", "|---|---|---|---|---|---|---|---|---|"]
     for line in record["results"]:
-        misses = "" if line["seeds_below_56db"] is None else str(line["seeds_below_56db"])
+        misses = "" if line["seeds_below_58db"] is None else str(line["seeds_below_58db"])
         lines.append(f"| {line['corner']} | {line['amplitude_dbfs']:.0f} | {line['frequency_khz']:.1f} | "
-                     f"{line['sndr_min_db']:.2f} | {line['sndr_median_db']:.2f} | {line['sfdr_min_db']:.2f} | {misses} |")
+                     f"{line['sndr_min_db']:.2f} | {line['sndr_median_db']:.2f} | {line['sfdr_min_db']:.2f} | "
+                     f"{line['sndr_raw_min_db']:.2f} | {line['sfdr_raw_min_db']:.2f} | {misses} |")
     return "\n".join(lines)
 
 

@@ -198,3 +198,53 @@ def test_garbled_difference_inputs_fail():
         calibration.state_difference(np.full(8, 512), np.full(8, 2))
     with pytest.raises(CalibrationError):
         calibration.correction(2048.0)
+
+
+def seeded(**changes):
+    """The ideal converter with the kit's unit mismatch, for the per-seed model runs."""
+    return ideal(unit_capacitance=UNIT, unit_sigma=model.kit_unit_sigma(), trim_step=STEP_V,
+                 comparator_noise=0.16e-3, **changes)
+
+
+def test_seed_calibration_needs_the_trim_step():
+    say("calibrating seeds without a measured trim step")
+    with pytest.raises(ValueError):
+        model.calibrate_seeds(replace(seeded(), trim_step=0.0), range(2))
+
+
+def test_seed_calibration_applies_each_trim_and_correction():
+    # A 2 mV offset on 0.3 mV steps leaves the search near word 6 in every seed
+    say("three seeds with a 2 mV comparator offset, their trims and corrections applied to a ramp")
+    parameters = seeded(comparator_offset=2.0e-3)
+    seeds = range(3)
+    calibrations = model.calibrate_seeds(parameters, seeds)
+    say(f"trim words {calibrations.trim.tolist()}, corrections {calibrations.correction.tolist()}")
+    assert np.all(np.abs(calibrations.trim - 6) <= 1)
+    vin = np.linspace(-0.9, 0.9, 512)
+    fine, raw = model.calibrated_codes(parameters, seeds, vin, calibrations, with_noise=False)
+    trimmed = model.seed_codes(parameters, seeds, vin, with_noise=False, trims=calibrations.trim)
+    untrimmed = model.seed_codes(parameters, seeds, vin, with_noise=False)
+    assert np.array_equal(raw, trimmed)
+    assert not np.array_equal(raw, untrimmed)
+    assert np.array_equal(fine, calibration.correct(raw, model.alternating_swap(vin.size), calibrations.correction))
+
+
+def test_seed_calibration_removes_a_planted_state_offset():
+    # The P side's a halves 0.3% high set the states 0.76 LSB apart, less the lift half's 0.19
+    say("ten seeds with the P side's a halves 0.3% high, the states' mean codes on a ramp")
+    scale = np.where(SET_INDEX < 7, 1.003, 1.0)
+    parameters = seeded(piece_p=model.PIECE_UNITS * UNIT * scale)
+    seeds = range(10)
+    calibrations = model.calibrate_seeds(parameters, seeds)
+    vin = np.linspace(-0.8, 0.8, 8192)
+    fine, raw = model.calibrated_codes(parameters, seeds, vin, calibrations, purpose=7)
+    state_one = model.alternating_swap(vin.size) == 1
+    raw_gap = raw[:, state_one].mean(axis=1) - raw[:, ~state_one].mean(axis=1)
+    fine_gap = (fine[:, state_one].mean(axis=1) - fine[:, ~state_one].mean(axis=1)) / 2**calibration.FRACTION_BITS
+    say(f"state gap {raw_gap.min():+.3f} to {raw_gap.max():+.3f} LSB raw, "
+        f"{fine_gap.min():+.3f} to {fine_gap.max():+.3f} LSB calibrated, corrections {calibrations.correction.tolist()}")
+    # Allow each seed its mismatch's own gap, which the sweep reads near mid-code only
+    assert np.all(raw_gap > 0.3)
+    assert abs(fine_gap.mean()) < 0.2 and raw_gap.mean() > 0.5
+    assert np.all(np.abs(fine_gap) < 0.3)
+    assert np.all(np.abs(fine_gap) < np.abs(raw_gap))
