@@ -311,3 +311,33 @@ Fix: none yet. The cascode's source cannot stay above VDD less a threshold, so w
 Cause: the coupling map showed that rows 6 to 9, beside the TopMetal1 cross stripes, couple 0.375 to 0.420 fF a unit to the top plate against 0.339 fF in the interior. The single units must sit in rows 5 to 10 of the two centre columns, so no placement could reach 0.3%. With the cross stripes moved to rows 3 and 12, two exchange searches still stalled at 0.28% and 0.29%, because the edge columns, 0.034 fF a unit lighter, pulled the 64-unit halves' mean 0.13% low.
 Fix: the edge stripes are 0.25 um wider outward over plates grown by the same amount, and a search on the map placed the central rows. The spread is 0.147% on the map and 0.125% on signoff's extraction, against 1.25% before. The top plate's capacitance to VSS rose from 17.1 to 19.8 fF.
 
+
+## Unknown check on the controller's outputs passed a known SWAP
+
+Cause: the reset test applied `$isunknown` to one concatenation of every output group, and in Icarus 13 it returned 1 for a concatenation that included SWAP although no bit of it was X or Z.
+Fix: the test checks each output group with its own `$isunknown`, and counts the unknown bits group by group.
+
+## Calibration bench too slow
+
+Cause: the first calibration bench recomputed all 64 drivers' weights in 64-bit arithmetic at every decision, and took 87 s for its five calibrations of 8423 conversions.
+Fix: the bench visits only the drivers that changed and keeps the weights in 32-bit counts of 1/4096 LSB, which holds every sum. It takes about 37 s.
+
+## Trim current pulled by the integration nodes
+
+Cause: the first trim steered its units' drains straight onto the integration nodes. When the nodes fell at the start of evaluation, 128 drain overlaps a side coupled the fall onto the unit gates and pulled them 33 mV down at ss_cold, which halved the trim's reach there.
+Fix: a weak cascode on each side holds the units' drains. The gate pull is gone and the range meets 12 mV at every corner.
+
+## First trim step short at the low end
+
+Cause: at word -64 no unit sits on one side, so that side's cascode source floated up, and the first step from -64 came out 0.40 mV at tt against 0.24 mV elsewhere, past the 0.4 mV step limit at the corner of highest gain.
+Fix: four standing units on integp and five on integn keep both cascodes conducting at every word.
+
+## Trim sweep scattered at reltol 1e-4
+
+Cause: the sweep deck first found each word's offset by bisection at reltol 1e-4, and the offsets scattered by about 0.1 mV, enough to make steps look reversed.
+Fix: the sweep runs at reltol 1e-5 with a 1 ns step cap, where the steps of words 0 to 3 agreed to 0.01 mV with a 0.5 ns cap.
+
+## Trim stronger at later decisions than at the search
+
+Cause: the units' drains fall to VSS in every evaluation, which kicked the shared unit gates 50 mV down and, at reset, back up. Fed by a 0.45 uA diode, the gates recovered with a time constant of about 48 ns, so a decision 62.5 ns after another saw them 12 mV high and about 20% more trim current than the first decision after idle, where the controller's search sets the word. `comparator_trim` read a residue of about 5% of the searched word in mV, 0.546 mV sigma at tt against 0.5 mV. In the converter that difference between decision 1 and the later decisions would have been a DNL error at mid-code.
+Fix: the diode runs at 3.6 uA with 136 fingers, and the gates now sit within 0.3 mV of their idle level at every decision. The residue fell to 0.141 mV sigma at tt, for 3.2 uA more from VDD.
