@@ -16,8 +16,8 @@ Comparator input offset
 * Supplies
 VDD vdd 0 {vdd}
 
-* Clock with 1 ns edges through 50 ohm, evaluating while low
-VCLK clock_source 0 pulse({vdd} 0 31.25n 1n 1n 30.25n 62.5n)
+* Clock with 1 ns edges through 50 ohm, evaluating while low from 2 ns
+VCLK clock_source 0 pulse({vdd} 0 2n 1n 1n 30.25n 62.5n)
 RCLK clock_source clock 50
 
 * Enable through the controller's output
@@ -65,15 +65,15 @@ while k < steps
   end
   let before_plus=common+before/2
   let before_minus=common-before/2
-  alter @vtp[pwl] = [ 0 $&before_plus 64n $&before_plus 65n $&plus ]
-  alter @vtn[pwl] = [ 0 $&before_minus 64n $&before_minus 65n $&minus ]
+  alter @vtp[pwl] = [ 0 $&before_plus 35n $&before_plus 36n $&plus ]
+  alter @vtn[pwl] = [ 0 $&before_minus 35n $&before_minus 36n $&minus ]
   set latch_value=-1
   set supply_value=-1
   * Cap the step at 0.5 ns at reltol 1e-5, which gave every offset of 12 seeds as 0.1 ns at
   * reltol 1e-4 did, in two thirds of the time. A step near 20p stalls at a clock breakpoint.
-  tran 0.5n 124n
+  tran 0.5n 95n
   let q_end=-1
-  meas tran q_end find v(q) at=123n
+  meas tran q_end find v(q) at=94n
   let supply_tran=v(vdd)[0]
   set latch_value=$&q_end
   set supply_value=$&supply_tran

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D7, a review of the signed-off converter and of the work beyond the specification added S1 to S7 and B1, and a review of the backed-out lift added S13 to S16. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, and a second reading added cases C1 and C2. A reading of the landed converter added D1 to D7, a review of the signed-off converter and of the work beyond the specification added S1 to S7 and B1, a review of the backed-out lift added S13 to S16, and the review of the linearity plan added S8 to S12 and B2 to B4. This table keeps each finding that held, what was changed, and the test or run that covers it. Runs are named by their command. A finding whose cover is not built yet names the open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Under signoff's header the kit's cap_cmim has no mismatch, so every model seed is the ideal array and the DNL row passes with nothing drawn.
      - serious
      - The model's unit deck loads the kit's cap mismatch section itself and stops on a zero or implausible sigma.
-     - ``hagstone/blocks.py`` measures 500 kit units with the cap mismatch section swapped into the header, 0.68% at every corner, printed in the model bench's log. ``tests/test_model.py`` feeds a zero, missing, NaN and 50% sigma and expects a failure.
+     - ``hagstone/blocks.py`` measures 500 kit units with the cap mismatch section swapped into the header, 0.68% at every corner, printed in the model bench's log. ``tests/test_model.py`` feeds a zero, missing and NaN sigma and sigmas outside 15% of the kit's 1% um over the square root of the unit's area (0.667%) and expects a failure, and passes sigmas within it (S11).
    * - R5
      - A reset that parks the controller in cycle 0 keeps SAMPLE high, so the boost capacitors never charge and the first conversion is wrong.
      - moderate
@@ -162,3 +162,44 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - serious
      - ``hagstone/hold.py`` reads each plate at a reset phase once the lift has settled and again after returning every bottom plate to the post-lift pattern, so no capacitance ratio enters the loss.
      - ``hold_droop`` and ``tests/test_hold.py``, whose known record catches a factor of 2 and a swapped sign.
+   * - S8
+     - The systematic DNL came from where the small pieces sat, not from the bottom-plate tracks. Units in rows 6 to 9 beside the TopMetal1 cross stripes coupled 0.375 to 0.420 fF to the top plate against 0.339 fF in the interior, so the 1 to 4-unit pieces were up to 1.25% heavier a unit than the 64-unit halves. The tracks carry 4.2 of the 179 fF.
+     - moderate
+     - ``scripts/coupling_map.py`` extracts a copy of the array with every unit's bottom plate on its own net. The cross stripes moved to rows 3 and 12, the edge stripes widened by 0.25 um, and a search on the map placed the central rows. The spread fell from 1.25% to 0.125% on signoff's extraction.
+     - The row ``unit_spread`` (``model.unit_spread_pct``, at most 0.3%) at every corner, from the extracted netlist. ``tests/test_layout.py`` holds every piece of the committed map within 0.3% across piece sizes, sees one single unit made 1% heavier, and checks the map against a fresh extraction. ``tests/test_spread.py`` has a netlist with known answers and seven garbled inputs.
+   * - S9
+     - Each move carries half the difference of the halves it moves, and the start levels flip its sign between swap states, so the states differ by a constant offset that lands at fs/2. It held SFDR at 62 dB at the worst of 100 seeds.
+     - serious
+     - The controller measures the states' difference in a foreground calibration at one input level, with the trim sweep as its dither, and takes it from state 1's codes in quarter-LSB steps (README, "Offset trim and calibration").
+     - The rows ``sfdr_stretch`` and ``sndr_stretch`` on the model's calibrated output, and ``sndr_raw`` on its raw output, at every corner. ``tests/test_calibration.py`` puts the P side's a halves 0.1% high alone and expects the measured difference to equal their sum, and plants 0.3% on ten mismatch seeds and expects the calibrated states' gap on a ramp to fall near zero.
+   * - S10
+     - ``scripts/sndr_long.py`` called the model without the tone's slope, so its rows were identical at 20, 250 and 489 kHz and left out a third harmonic of -72.9 dBc at ff_hot.
+     - moderate
+     - The long records pass the tone's slope as the model bench does.
+     - ``make sndr-long``, whose rows differ by tone.
+   * - S11
+     - kT/C quartered or removed, the settling residue's, hold drift's or comparator offset's sign flipped each passed every model test, and a unit sigma from 0.1% to 5% was accepted.
+     - moderate
+     - Each term has a known-answer test, and the unit sigma must lie within 15% of the kit's 1% um over the square root of the unit's area. The settling window now uses the flow's driver delay at each corner instead of 1 ns, and the -1 dBFS tone is referred to the model's own full scale, found from its first and last code transitions.
+     - ``tests/test_model.py``: the code spread follows 2kT/C at two temperatures within 8%, a settling residue moves the code 768 edge by the residue times the MSB step, a drift proportional to the plate level moves an edge near 0.9 V by the whole drift, and a comparator term moves every edge against itself, each at two values of both signs where a sign applies. ``tests/test_corner.py`` holds the offset bench's sign, the settling window and the residue of one pole.
+   * - S12
+     - The own LU.b check grew the 20 um reach with square corners, so an N+ area 22.6 um from a tie along a diagonal passed. The wide-line run counted a run of exactly 1.0 um.
+     - low
+     - ``hagstone/rules.py`` grows each tie by a 256-corner polygon inside the 20 um circle, and the wide-line run must be above its figure.
+     - ``tests/test_rules.py``: the 22.6 um and 20.1 um diagonals fail, 18.4 um passes, a run of exactly 1.0 um passes and 1.01 um fails. Three of these cases fail on the earlier rule script.
+
+   * - B2
+     - A background estimate of the swap-state offset is biased by the input, by up to 0.4 LSB for a -1 dBFS tone near 490 kHz and without bound for multiplexed channels.
+     - serious
+     - The offset is measured in a foreground calibration with both inputs at one level, with the trim sweep as its dither, and is not updated during conversion.
+     - ``calibration_bench`` holds the controller to ``hagstone/calibration.py`` bit for bit, and the model runs that calibration on every seed before its tone (``model.sndr_db`` and ``model.sfdr_db``).
+   * - B3
+     - Quarter-LSB steps split across both states move the states' difference in half-LSB steps and cap SFDR near 68 dB.
+     - serious
+     - The whole difference is taken from state 1 only, in quarter-LSB steps, so at most 0.125 LSB is left between the states.
+     - ``model.sfdr_db`` at the worst of 100 seeds on the quantized 12-bit output, and ``tests/test_calibration.py`` on the correction's rounding and clamp.
+   * - B4
+     - A 6-bit trim cannot cover 12 mV in 0.4 mV steps over temperature, since a trim that follows the pair's gm/ID changes its gain 1.6 times.
+     - moderate
+     - A 7-bit signed word steers a current whose unit follows the pair's gm over corners, from a long device with its gate at VDD. Its diode runs at 3.6 uA so that the unit gates recover within one reset.
+     - The rows ``comparator_trim_range_low``, ``comparator_trim_range_high``, ``comparator_trim_step`` and ``comparator_trim_monotonic`` from ``benches/comparator_trim_sweep.sp`` at every corner, and ``comparator_trim_residual`` from 30 mismatch seeds.

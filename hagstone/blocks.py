@@ -201,8 +201,13 @@ def comparator(folder, header, netlist, cells):
 
 def trim_step(folder, header, netlist, cells):
     """The comparator trim's mean step a word, in volts, from the sweep deck's two ends."""
-    output, _ = run_ngspice(folder, "comparator_trim_sweep",
-                            plain_deck(BENCHES / "comparator_trim_sweep.sp", header, netlist, cells))
+    deck = plain_deck(BENCHES / "comparator_trim_sweep.sp", header, netlist, cells)
+
+    # Search only the two ends, all that the mean step needs, in a fifth of the sweep's time
+    words = "compose words values 0 1 2 3 4 7 8 15 16 31 32 63 64 65 126 127"
+    if deck.count(words) != 1:
+        raise BlockRunError("comparator_trim_sweep: the deck's word list is not the one this run replaces")
+    output, _ = run_ngspice(folder, "comparator_trim_sweep", deck.replace(words, "compose words values 0 127"))
     step = printed(output, "step_mean_mv", "comparator_trim_sweep") * 1e-3
     if step <= 0.0:
         raise BlockRunError(f"comparator_trim_sweep: the trim's mean step is {step * 1e3:.4f} mV, not above zero")

@@ -44,3 +44,14 @@ def test_settle_residue_of_a_single_pole():
     for bad in [(0.0, 30e-9), (-1e-9, 30e-9), (3e-9, 0.0), (3e-9, 70e-9)]:
         with pytest.raises(blocks.BlockRunError):
             corner.settle_residue(*bad)
+
+
+def test_trim_step_refuses_a_changed_word_list(tmp_path, monkeypatch):
+    print("corner: the trim step's two-end run refuses a sweep deck whose word list it does not know")
+    deck = (blocks.BENCHES / "comparator_trim_sweep.sp").read_text()
+    changed = tmp_path / "benches"
+    changed.mkdir()
+    (changed / "comparator_trim_sweep.sp").write_text(deck.replace("126 127", "127"))
+    monkeypatch.setattr(blocks, "BENCHES", changed)
+    with pytest.raises(blocks.BlockRunError, match="word list"):
+        blocks.trim_step(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", set())

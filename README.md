@@ -23,45 +23,53 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.86 | 0.43 | 0.57 | at most 2 LSB | transistors, extracted array | round3 |
-| convert.power_uw, VDD only | 3.93 | 3.09 | 5.63 | at most 30 uW at tt | transistors, extracted array | round3 |
-| convert.vref_uw, the reference | 4.86 | 4.99 | 5.15 | none | transistors, extracted array | round3 |
-| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 0 | 1 | at most 1 LSB | model and transistors | round3 |
-| convert.full_scale_vpp | 1.967 | 1.967 | 1.959 | 2 Vpp specified | transistors, extracted array | round3 |
-| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.395 | 0.379 | 0.460 | at most 0.5 LSB | model | round3 |
-| model.sndr_db, -1 dBFS near 490 kHz, worst of 100 seeds | 58.47 | 58.57 | 57.94 | at least 56 dB (59 dB stretch) | model | round3 |
-| model.sfdr_db, the same tone | 63.81 | 63.58 | 63.58 | 72 dB stretch | model | round3 |
-| model.sampled_h3_dbc, full-scale tone, the project's own row | -78.45 | -92.45 | -69.44 | at most -80 dBc | one switch on an array side, transistors | round3 |
-| comparator_noise.vn_rms_mv, estimate from .noise, at 0.61 V common mode | 0.160 | 0.117 | 0.205 | at most 0.5 mV rms | schematic | round3 |
-| comparator_offset.vos_mv, sigma of 30 seeds, at 0.61 V common mode | 2.97 | 2.84 | 3.14 | at most 6 mV | schematic | round3 |
-| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | | 5.90 | | at most 35 ns at ss_cold | extracted array | round3 |
-| hold_droop.drift_lsb, larger plate loss from the lift through ten decisions, the project's own row | 0.032 | 0.005 | 0.110 | at most 0.25 LSB | transistors, extracted array | round3 |
-| switch_stress.held_v, the project's own row | 1.208 | 1.187 | 1.322 | at most 1.32 V | transistors, extracted array | round3 |
-| switch_stress.peak_v, the project's own row | 1.309 | 1.362 | 1.430 | at most 1.5 V | transistors, extracted array | round3 |
-| switch_stress.overrange_peak_v, the project's own row | 1.468 | 1.437 | 1.496 | at most 1.5 V | transistors, extracted array | round3 |
-| controller_bench.failures | 0 | | | 0 | logic simulation | controller |
-| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | controller |
-| controller_flow.route_violations, antenna, slew, capacitance and fanout violations, unregistered_outputs | 0 each | | | 0 | stock OpenROAD flow | final |
-| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.501, 0.208 | | | at least 0 | stock OpenROAD flow | final |
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.57 | 0.43 | 0.57 | at most 2 LSB | transistors, extracted array | round4 |
+| convert.power_uw, VDD only | 16.91 | 12.23 | 22.40 | at most 30 uW at tt | transistors, extracted array | round4 |
+| convert.vref_uw, the reference | 5.07 | 5.19 | 5.35 | none | transistors, extracted array | round4 |
+| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 0 | 1 | at most 1 LSB | model and transistors | round4 |
+| convert.full_scale_vpp | 1.963 | 1.967 | 1.955 | 2 Vpp specified | transistors, extracted array | round4 |
+| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.286 | 0.295 | 0.338 | at most 0.5 LSB | model | round4 |
+| model.sndr_db, -1 dBFS near 490 kHz, calibrated 12-bit output, worst of 100 seeds | 59.74 | 59.87 | 59.17 | at least 56 dB (59 dB stretch) | model | round4 |
+| model.sfdr_db, the same tone and output | 72.54 | 72.62 | 69.34 | 72 dB stretch | model | round4 |
+| model.sndr_raw_db, the same tone on the raw 10-bit output, the project's own row | 58.59 | 58.68 | 58.35 | at least 56 dB | model | round4 |
+| model.sfdr_raw_db, the same, for the record | 63.44 | 63.40 | 63.87 | none | model | round4 |
+| model.unit_spread_pct, largest piece's deviation a unit from the 64-unit halves, the project's own row | 0.125 | 0.115 | 0.136 | at most 0.3% | extracted array | round4 |
+| model.sampled_h3_dbc, full-scale tone, the project's own row | -76.17 | -85.90 | -70.10 | at most -80 dBc | one switch on an array side, transistors | round4 |
+| comparator_noise.vn_rms_mv, estimate from .noise, at 0.61 V common mode | 0.173 | 0.132 | 0.223 | at most 0.5 mV rms | schematic | round4 |
+| comparator_offset.vos_mv, sigma of 30 seeds, at 0.61 V common mode, trim word zero | 2.47 | 2.27 | 2.74 | at most 6 mV | schematic | round4 |
+| comparator_trim_sweep.range_low_mv and range_high_mv, the project's own rows | -14.72, +14.48 | -12.43, +12.24 | -19.11, +18.80 | beyond -12 and +12 mV | schematic | round4 |
+| comparator_trim_sweep.step_max_mv and reversals, the project's own rows | 0.246, 0 | 0.202, 0 | 0.322, 0 | at most 0.4 mV, none | schematic | round4 |
+| comparator_trim.residual_mv, sigma of 30 seeds after the controller's search, the project's own row | 0.141 | 0.159 | 0.191 | at most 0.5 mV | schematic | round4 |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | 4.45 | 5.90 | 3.55 | at most 35 ns at ss_cold | extracted array | round4 |
+| hold_droop.drift_lsb, larger plate loss from the lift through ten decisions, the project's own row | 0.032 | 0.005 | 0.111 | at most 0.25 LSB | transistors, extracted array | round4 |
+| switch_stress.held_v, the project's own row | 1.202 | 1.187 | 1.321 | at most 1.32 V | transistors, extracted array | round4 |
+| switch_stress.peak_v, the project's own row | 1.310 | 1.356 | 1.428 | at most 1.5 V | transistors, extracted array | round4 |
+| switch_stress.overrange_peak_v, the project's own row | 1.452 | 1.430 | 1.496 | at most 1.5 V | transistors, extracted array | round4 |
+| controller_bench.failures | 0 | | | 0 | logic simulation | round4 |
+| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | round4 |
+| calibration_bench.mismatches, five calibrations bit for bit, the project's own row | 0 | | | 0 | Icarus | round4 |
+| controller_flow.route_violations, antenna, slew, capacitance and fanout violations, unregistered_outputs | 0 each | | | 0 | stock OpenROAD flow | delays |
+| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.431, 0.162 | | | at least 0 | stock OpenROAD flow | delays |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The run "round3" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round3` of 2026-12-24 on the circuits of the last commit. The run "controller" is `signoff sim signoff/hagstone_sar.toml controller_bench controller_reset` of the same day, after the controller bench took the lift's pieces. The controller's RTL and its flow did not change in this round, so the flow figures are those of the previous round's run "final", and the clean-clone CI run named under "Run times" repeats them all.
+The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24 on the circuits of the commit that runs the trim's diode at 3.6 uA. The logic benches ran at each corner there with the same result, and CI runs them once. The run "delays" is `make delays` of the same day, which runs the flow bench on the controller with the calibration and writes the bridges' delays. After round4 the offset bench's first evaluation moved from 31 ns to 2 ns into each step, which shortens it by a quarter, and its run at tt (`signoff sim signoff/hagstone_sar.toml comparator_offset --corner tt`) gave the same 30 offsets as round4, bit for bit, in 287 s of CPU. The clean-clone CI run named under "Run times" repeats every row.
 
-The held stress at ff_hot and the switch's third harmonic at tt and ff_hot are missed, and both stand in `signoff/pending` with their causes. The section "Sampling switch and lift" explains them.
+Every binding row is met at every corner, and so are the comparator trim's rows and the raw output's SNDR. The SNDR stretch row is met at every corner on the calibrated output. The SFDR stretch row is met at tt and ss_cold, and missed at ff_hot with 69.34 dB, where the largest spur is the sampling switch's third harmonic (-70.1 dBc). The held stress at ff_hot and that third harmonic stand in `signoff/pending` with their causes, and the section "Sampling switch and lift" explains them. Every open item stands in `signoff/pending`, and `make check` prints that list at its end.
 
-The registered controller, the gated comparator and the flow's delays in the bridges took the VDD power down by a quarter. The same bench before the change, on the circuits of the previous release with the reference's current added to it, gave these figures.
+The offset trim costs VDD power. Its units, diode and reference draw about 10 uA through every phase, so that the gates of its units stay settled. The registered controller, the gated comparator and the flow's delays in the bridges had taken the VDD power down by a quarter before the trim was added. The table gives the same bench at each step. The first two rows come from the circuits of the previous release, and the third from round4.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert.power_uw before, every comparator firing | 5.06 | 3.99 | 7.25 |
-| convert.power_uw after, cycles 4 to 13 only | 3.77 | 3.05 | 5.25 |
-| convert.vref_uw before | 3.62 | 3.82 | 3.58 |
-| convert.vref_uw after | 3.76 | 3.92 | 3.72 |
+| convert.power_uw, every comparator firing, no trim | 5.06 | 3.99 | 7.25 |
+| convert.power_uw, cycles 4 to 13 only, no trim | 3.77 | 3.05 | 5.25 |
+| convert.power_uw, with the trim (round4) | 16.91 | 12.23 | 22.40 |
+| convert.vref_uw, every comparator firing, no trim | 3.62 | 3.82 | 3.58 |
+| convert.vref_uw, cycles 4 to 13 only, no trim | 3.76 | 3.92 | 3.72 |
+| convert.vref_uw, with the trim (round4) | 5.07 | 5.19 | 5.35 |
 
+The reference drew 4.86, 4.99 and 5.15 uW in round3 of the previous release. The array placed from its coupling map, the controller's calibration and the trim came between the two runs, and the 4% rise was not traced to any one of them.
 
-Every binding row is met at every corner. The model's stretch rows are missed: SNDR is 57.6 dB at the worst of 100 seeds against 59 dB, and SFDR 62.1 dB against 72 dB, with the largest spur at fs/2, where the offset between the two swap states lands. These and every other open item stand in `signoff/pending`, and `make check` prints that list at its end.
-
-The measured full scale falls about 1.7% short of 2 Vpp, because the top-plate parasitic (the array's wiring to VSS, the comparator's input and the switches' junctions) attenuates the DAC and not the sampled input. Inputs of +-1.0 V read 1023 and 0. This shortfall is listed in `signoff/pending`.
+The measured full scale falls 1.6% to 2.3% short of 2 Vpp in round4, because the top-plate parasitic (the array's wiring to VSS, the comparator's input and the switches' junctions) attenuates the DAC and not the sampled input. Inputs of +-1.0 V read 1023 and 0. This shortfall is listed in `signoff/pending`.
 
 ## Error and noise model
 
@@ -77,12 +85,15 @@ The measured full scale falls about 1.7% short of 2 Vpp, because the top-plate p
 | comparator noise and offset | `benches/comparator_noise.sp` (a .noise estimate) and `benches/comparator_offset.sp` |
 | settling residue | `benches/dac_settle.sp`, taken as one pole that meets its settling time |
 | hold loss against plate level | `hagstone/hold.py`, the hold run of the `hold_droop` bench, with plates sampled at 0.03 and 0.97 V and lifted |
+| trim step | `benches/comparator_trim_sweep.sp` with only its two end words searched, the mean step over the word's range |
 
-The model (`hagstone/model.py`) draws each piece as the sum of its own units at the measured sigma, adds kT/C and comparator noise to every decision, and runs the controller's switching with both swap states and their start levels. DNL comes from code density on a ramp of 262144 points with rotation active (about 245 hits a code), and SNDR and SFDR from a coherent 4096-point record of 2003 cycles at -1 dBFS. Each figure is the worst of 100 fixed seeds. The bench refuses a zero or implausible unit sigma and stops when any block run fails. It took 493, 452 and 478 s of CPU at tt, ss_cold and ff_hot in `make model` of 2026-12-24.
+The model (`hagstone/model.py`) draws each piece as the sum of its own units at the measured sigma, adds kT/C and comparator noise to every decision, and runs the controller's switching with both swap states and their start levels. Before its tone, each seed runs the controller's calibration (`hagstone/calibration.py`) with its comparator noise, with the trim's mean step from the sweep deck's two ends. The calibrated seed then keeps its trim word, and its state-1 codes lose the correction. DNL comes from code density on a ramp of 262144 points with rotation active (about 245 hits a code) on the 10-bit decision code without calibration. SNDR and SFDR come from a coherent 4096-point record of 2003 cycles at -1 dBFS on the calibrated 12-bit output, and the bench prints them for the raw 10-bit output too. Each figure is the worst of 100 fixed seeds. The bench refuses a zero or implausible unit sigma and stops when any block run fails. It took 537, 556 and 531 s of CPU at tt, ss_cold and ff_hot in round4.
+
+In round4 the calibration measured state differences of -0.35 to +0.41 LSB over the 100 seeds at every corner, took -1 to +2 quarter LSB from state 1, and set no range flag. The raw output's SFDR of 63.4 to 63.9 dB rose to 72.5 and 72.6 dB at tt and ss_cold. At ff_hot it reached 69.3 dB, where the switch's third harmonic sets the largest spur.
 
 The convert bench runs the pieces, the comparator and the transfer run beside its own transient and converts the same eight levels in the same swap states with the model, without mismatch or noise. Where a code differs by one, the model's code position (found by bisection between its code edges) lies within 0.03 LSB of the transistors' code. The settling residue and hold drift are left out of that run, since they stay below 1e-6 LSB and about 0.05 LSB.
 
-With no mismatch at all, the extracted wiring leaves -0.24 LSB of DNL at the weight-128 and weight-64 code edges, because the small pieces carry about 1% more wiring capacitance a unit than the 64-unit halves. The swap does not cancel it, so the DNL row has 0.05 LSB to spare at ff_hot.
+The first drawn array placed its small pieces in rows 6 to 9, beside the TopMetal1 cross stripes, where each unit couples up to 0.08 fF more to the top plate than in the interior. The 1 to 4-unit pieces then carried up to 1.25% more capacitance a unit than the 64-unit halves, which left about -0.2 LSB of DNL at the weight-128 and weight-64 code edges that the swap does not cancel. The bottom-plate tracks carry only about 4 fF of the 179 fF of wiring, so they were not the cause. The array is now placed from a per-unit coupling map (see "Drawn unit array"), and the model bench prints the pieces' spread a unit from the extracted netlist as `model.unit_spread_pct`.
 
 `make sndr-long` reruns the model with the parameters of the last `make model` at each corner, for 1000 seeds, three amplitudes and three tones of 16384 points, and writes `build/records/sndr_long.json`. `make datasheet RUN_NAME="..."` then writes `doc/datasheet.md` and its plots from the runs and that record.
 
@@ -92,6 +103,7 @@ With no mismatch at all, the extracted wiring leaves -0.24 LSB of DNL at the wei
 |---|---|---|
 | `benches/controller_bench.py` | a SystemVerilog bench in Icarus around a converter model with a different error of 3% to 20% on each of the 64 pieces, holding 400 codes in both swap states to the Python model's, DRVP and DRVN to `hagstone.model.driver_words()` in every bit cycle and to the start pattern in every track cycle, SAMPLE, COMPARE, VALID and SWAP in every cycle, and resets in every cycle of both states | `controller_bench.failures` |
 | `benches/controller_reset.py` | an Icarus test that drives COMP with unknowns, counts every output bit left unknown during and after reset, and every bit that differs from the hold state while reset is held | `controller_reset.unknown_outputs`, `hold_state_misses` |
+| `benches/calibration_bench.py` | a SystemVerilog bench in Icarus around an integer converter model with a known comparator offset, comparator noise, a trim step and a planted swap-state offset, holding the trim word, D, the correction, both flags and every 12-bit code to `hagstone/calibration.py`, bit for bit, in five scenarios, among them a reset during the calibration and a saturated range | `calibration_bench.mismatches` |
 | `benches/controller_flow.py` | the kit's stock OpenROAD flow with `flow/controller/`, timed one corner at a time on the routed block with a 5% derate | `controller_flow.route_violations`, `slack_slow_ns`, `slack_fast_ns`, `antenna_violations`, `slew_violations`, `capacitance_violations`, `fanout_violations`, `unregistered_outputs` |
 
 The stock clock tree stage repairs with an ideal clock, so a hook reads the project's SDC again with the clock propagated before the repair. The flow bench fails on any OpenSTA warning, among them "There are N unconstrained endpoints.", and on "Found N unannotated drivers.", and prints antenna, slew, capacitance and fanout violations as figures. It also traces every output port through buffers back to a flip-flop and counts the ports that are not, as `controller_flow.unregistered_outputs`.
@@ -121,6 +133,22 @@ Every output of the controller leaves it from a flip-flop, so no decode of its c
 
 Reset is synchronous and holds the controller in cycle 15 with SAMPLE and COMPARE low, swap state 0 and state 0's start pattern, so the boost capacitors charge during reset. Release reset at least one conversion after the supply has settled.
 
+## Offset trim and calibration
+
+The StrongARM has an offset trim. A 7-bit two's complement word TRIM[6:0] steers a current of 2^k units for each bit k to one integration node or the other, so each word moves the comparator's threshold by one step. Word zero leaves the offset untrimmed, and every untrimmed comparator row is measured there. `benches/comparator_trim_sweep.sp` sweeps the word at both ends and at every carry length and prints the range, the largest step and the count of steps that do not raise the offset. `benches/comparator_trim.py` runs the controller's search on the comparator's transistors for 30 mismatch seeds and prints the sigma of the offset that is left.
+
+The controller calibrates once after reset. You calibrate as follows.
+
+1. Hold RST_N low, set CAL high and tie VIP and VIN to one level, such as the 0.5 V common mode.
+2. Release reset and keep the inputs still for 8423 conversions, 8.4 ms at 1 MS/s. VALID stays low throughout.
+3. Wait for CAL_DONE. CAL may then fall. The controller does not read CAL again until the next reset.
+
+The calibration first searches the trim word by successive approximation, each of its 7 steps decided by the majority of 33 first decisions. It then converts 8192 times while it steps the trim word across its whole range, and takes the difference of the two swap states' code sums as the swap-state offset D. The correction is D rounded to quarter LSB and clamped to plus and minus 1 LSB. The trim word then returns to the searched word. CAL_RANGE rises with CAL_DONE where the correction was clamped or the searched word sits at either end of its range.
+
+CODE is 12 bits, the 10-bit decision code followed by two fractional bits. In swap state 1 the correction is taken from it, within 0 to 4095. Before a calibration ends the correction is zero, so CODE[11:2] is then the raw 10-bit code. After it, you recover the raw code as (CODE plus the correction where SWAP is 1) divided by 4. Reset clears the trim word, the correction and both flags. Without CAL the converter runs untrimmed and uncorrected, and CODE[1:0] stays zero.
+
+`hagstone/calibration.py` is the same sequence in Python, bit for bit, and the model runs it on every seed with its comparator noise before it converts the tone. `benches/calibration_bench.py` holds the controller to it in Icarus (see "Controller checks").
+
 ## Ports
 
 | port | direction | description |
@@ -130,9 +158,11 @@ Reset is synchronous and holds the controller in cycle 15 with SAMPLE and COMPAR
 | VIP, VIN | analog in | differential input about 0.5 V |
 | CLK | digital in | 16 MHz clock, to the comparator buffer and to the controller |
 | RST_N | digital in | synchronous active-low reset (controller) |
-| CODE[9:0], VALID, SWAP | digital out | output code, its strobe in cycle 14, and the swap state of that conversion (controller) |
+| CAL | digital in | high after reset starts the calibration (controller) |
+| CODE[11:0], VALID, SWAP | digital out | output code in quarter LSB, its strobe in cycle 14, and the swap state of that conversion (controller) |
+| CAL_DONE, CAL_RANGE | digital out | the calibration has ended, and its trim or correction reached an end (controller) |
 
-The core (`design/sar_core.spice`) also carries SAMPLE, COMPARE, DRVP[31:0], DRVN[31:0], COMP and COMPB between itself and the controller. In the convert bench the bridges from the controller carry the routed controller's clock-to-output delays and slews at each corner, from `benches/controller_delays.toml`. `make delays` runs the flow and writes that file with `scripts/controller_delays.py` from OpenSTA's arrivals on the routed block, without the 5% derate. The convert bench takes the typical Liberty corner at tt, the slow one at ss_cold and the fast one at ff_hot. Note that the platform's slow Liberty is at 125 C and its fast one at -40 C, the opposite temperatures of ss_cold and ff_hot, since the platform has no other.
+The core (`design/sar_core.spice`) also carries SAMPLE, COMPARE, DRVP[31:0], DRVN[31:0], TRIM[6:0], COMP and COMPB between itself and the controller. In the convert bench the bridges from the controller carry the routed controller's clock-to-output delays and slews at each corner, from `benches/controller_delays.toml`. `make delays` runs the flow and writes that file with `scripts/controller_delays.py` from OpenSTA's arrivals on the routed block, without the 5% derate. The convert bench takes the typical Liberty corner at tt, the slow one at ss_cold and the fast one at ff_hot. Note that the platform's slow Liberty is at 125 C and its fast one at -40 C, the opposite temperatures of ss_cold and ff_hot, since the platform has no other.
 
 ## Start-up and stability
 
@@ -165,16 +195,16 @@ The sampled error of a full-scale tone misses its -80 dBc third-harmonic aim at 
 
 ![The drawn unit array, one side](doc/cdac_array.png)
 
-`make layout` draws one side's array, `cdac_array`, with gdstk from the kit's cmim PCell, which KLayout makes once into `build/layout/`. The 512 units of 1.5 x 1.5 um sit on a 3.28 um grid of 32 columns and 16 rows inside a ring of 100 dummy units tied to VSS. Every piece is point-symmetric about the centre, the outer columns are shared out by quarters so the four 64-unit and 32-unit halves see the same edges and stripes, and the single units sit in the two centre columns. TopMetal1 stripes join the top plates. Each piece's Metal5 bottom plates drop to one Metal4 track a column, and the tracks run to 32 Metal3 bus lines labelled B0 to B31. One substrate tap ties the substrate to VSS. Both sides of the converter place this one cell.
+`make layout` draws one side's array, `cdac_array`, with gdstk from the kit's cmim PCell, which KLayout makes once into `build/layout/`. The 512 units of 1.5 x 1.5 um sit on a 3.28 um grid of 32 columns and 16 rows inside a ring of 100 dummy units tied to VSS. Every piece is point-symmetric about the centre, the outer columns are shared out by quarters so the four 64-unit and 32-unit halves see the same edges and stripes, and the single units sit in the two centre columns. TopMetal1 stripes join the top plates. Two cross stripes in rows 3 and 12 join the column stripes, and the edge columns' stripes reach 0.25 um further outward. `make coupling-map` extracts a copy with every unit's bottom plate on its own net (`scripts/coupling_map.py`), and the central rows are placed from that map, which is committed as `tests/cases/coupling_map.csv` with its generator named in its header. Each piece's Metal5 bottom plates drop to one Metal4 track a column, and the tracks run to 32 Metal3 bus lines labelled B0 to B31. One substrate tap ties the substrate to VSS. Both sides of the converter place this one cell.
 
 `signoff/cdac_array.toml` signs the array off on its own, with DRC, LVS, capacitance extraction and the settle row on the extracted netlist. `signoff/hagstone_sar.toml` simulates the extracted array in every bench that places it.
 
 | figure | value |
 |---|---|
 | size | 115.5 x 81.4 um (9394 um2) |
-| top plate to VSS, extracted | 17.1 fF, 0.93% of the array |
-| top plate to the bottom-plate wiring, extracted | 179 fF, which moves with the DAC |
-| full scale at tt, ss_cold and ff_hot | 1.967, 1.967 and 1.963 Vpp in `make corners` of 2026-12-24, a gain error of -1.6%, -1.6% and -1.9% |
+| top plate to VSS, extracted | 19.8 fF, 1.07% of the array |
+| top plate to the bottom-plate wiring, extracted | 182 fF, which moves with the DAC |
+| full scale at tt, ss_cold and ff_hot | 1.963, 1.967 and 1.955 Vpp in round4, a gain error of -1.8%, -1.6% and -2.3% |
 
 The full scale gives the gain error directly: 2 Vpp against the measured figure. The comparator's input and the switches' junctions add to the extracted top-plate parasitic, and together they set the shortfall.
 
@@ -227,6 +257,8 @@ The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wc
 | `benches/` | the signoff benches, `controller.inc`, which puts the controller into a deck, and the configurations of the runs outside CI (`mc.toml`, `crossings.toml`, `switch_char.toml`) |
 | `flow/controller/` | the stock OpenROAD flow's configuration, SDC and hooks for the controller |
 | `hagstone/model.py` | the error and noise model |
+| `hagstone/calibration.py` | the controller's calibration in Python, bit for bit, with an oracle on the model |
+| `hagstone/trim.py` | the deck of the trim search and residue on the comparator's transistors, one mismatch seed a run |
 | `hagstone/blocks.py`, `corner.py` | the model's block runs at one corner and the parameters taken from them |
 | `hagstone/transfer.py`, `sampling.py` | the transfer run of the whole core and the sampled-error run of one switch |
 | `hagstone/measure.py` | endpoint fit, code-density DNL and coherent FFT |
