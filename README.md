@@ -95,7 +95,15 @@ The convert bench runs the pieces, the comparator and the transfer run beside it
 
 The first drawn array placed its small pieces in rows 6 to 9, beside the TopMetal1 cross stripes, where each unit couples up to 0.08 fF more to the top plate than in the interior. The 1 to 4-unit pieces then carried up to 1.25% more capacitance a unit than the 64-unit halves, which left about -0.2 LSB of DNL at the weight-128 and weight-64 code edges that the swap does not cancel. The bottom-plate tracks carry only about 4 fF of the 179 fF of wiring, so they were not the cause. The array is now placed from a per-unit coupling map (see "Drawn unit array"), and the model bench prints the pieces' spread a unit from the extracted netlist as `model.unit_spread_pct`.
 
-`make sndr-long` reruns the model with the parameters of the last `make model` at each corner, for 1000 seeds, three amplitudes and three tones of 16384 points, and writes `build/records/sndr_long.json`. `make datasheet RUN_NAME="..."` then writes `doc/datasheet.md` and its plots from the runs and that record.
+`make sndr-long` reruns the model with the parameters of the last `make model` at each corner, for 1000 seeds, three amplitudes and three tones of 16384 points, and writes `build/records/sndr_long.json`. It calibrates each seed once, passes each tone's slope so that the sampled error enters, and reports the calibrated and the raw output. Run on round4's model records (`python scripts/sndr_long.py --runs build/signoff/round4/spec/model --jobs 3`, 200 s of CPU), the worst of 1000 seeds at -1 dBFS was as follows, against an aim of 58 dB.
+
+| corner | SNDR, 20 / 250 / 489 kHz | SFDR, worst of the three | raw SNDR, worst of the three |
+|---|---|---|---|
+| tt | 59.15, 59.08, 59.11 dB | 69.26 dB | 57.43 dB |
+| ss_cold | 59.30, 59.29, 59.30 dB | 69.36 dB | 57.56 dB |
+| ff_hot | 58.98, 58.91, 58.66 dB | 69.45 dB | 57.20 dB |
+
+Over 1000 seeds a few fall below the 72 dB SFDR of the worst of 100, which the stretch row judges. `make datasheet RUN_NAME="..."` then writes `doc/datasheet.md` and its plots from the runs and that record.
 
 ## Controller checks
 
