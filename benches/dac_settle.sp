@@ -4,7 +4,8 @@ DAC top-plate settling after the weight-256 move
 * decides P higher in cycle 4 and makes the weight-256 move on the edge that starts cycle 5.
 * The settling time runs from the move's control edge at the driver inputs until the differential
 * top plate stays within 0.5 LSB of its final value. The comparator evaluates in the second half
-* of each cycle, so the plate must settle before then.
+* of each cycle, so the plate must settle before then. The bench also prints the plate's error
+* when the comparator fires, in LSB, which the model's settling residue stands for.
 
 * Place the core with its blocks
 * Under signoff the blocks that it lists as cells replace these copies.
@@ -127,7 +128,7 @@ XCORE vdd 0 vref inp inn clock sample compare
 * Run to the end of cycle 6's reset half
 .option method=gear reltol=1e-4
 .tran 0.1n 468n
-.save v(xcore.topp) v(xcore.topn) v(drvp0) v(clock) v(vdd)
+.save v(xcore.topp) v(xcore.topn) v(drvp0) v(clock) v(vdd) v(vref_ext)
 
 .control
 run
@@ -153,10 +154,9 @@ meas tran vfinal avg vdiff from=450n to=467n
 let error = abs(vdiff - vfinal)
 meas tran tailerror max error from=450n to=467n
 meas tran decideerror find error at=tdecide
-meas tran tlast when error=band cross=last from=tedge to=tdecide
 
 * Check every measure
-* The step must be near 0.48 V, and the plate must lie inside the band when the comparator fires.
+* The step must be near 0.48 V, and the plate must have settled by cycle 6.
 let step = vbefore - vfinal
 if vfinal > 90 or vbefore > 90 or tedge < 0 or tdecide < tedge
   echo dac_settle: a measure failed, tedge $&tedge tdecide $&tdecide
@@ -166,18 +166,33 @@ if step < 0.4 or step > 0.55 or tailerror > band
   echo dac_settle: step $&step V or final error $&tailerror V out of range
   quit 1
 end
-if decideerror > band
-  echo dac_settle: the plate is still $&decideerror V off its final value when the comparator fires
+if decideerror > 90
+  echo dac_settle: no error at the decision
   quit 1
+end
+
+* Find the band's last entry
+* Measure a late settling from the decision on, up to the band's first entry, because the
+* comparator's kick leaves the band again later. Only one of the two can succeed.
+if decideerror > band
+  meas tran tlast when error=band fall=1 td=tdecide
+else
+  meas tran tlast when error=band cross=last from=tedge to=tdecide
 end
 if tlast < tedge
-  echo dac_settle: no crossing of the band between the move and the decision
+  echo dac_settle: no crossing of the band after the move
   quit 1
 end
+
+* Report the settling and the error at the decision
+* A settling time past the decision is printed as it is, and the row judges it.
 let settle = (tlast - tedge) * 1e9
 let window = (tdecide - tedge) * 1e9
+let lsb = 2 * vecmax(v(vref_ext)) / 1024
+let residue = decideerror / lsb
 echo top plate step $&step V differential, comparator firing $&window ns after the move
 echo settle_ns = $&settle
+echo decide_error_lsb = $&residue
 .endc
 
 .end
