@@ -6,7 +6,10 @@ Comparator input offset
 * level while the comparator is in reset. The latch is read at the end of the
 * second. A positive offset means INP must be that much above INN for Q to go high.
 
-.option method=gear reltol=1e-5
+* Run at reltol 1e-4
+* Against 1e-5 at tt it took 60% of the CPU, moved 12 of 30 offsets by one 0.1 mV bin, the
+* search's own resolution, and moved their sigma by 0.002 mV.
+.option method=gear reltol=1e-4
 
 * Hold the inputs at the converter's common mode
 * The lift raises both plates by about 0.11 V once the switch gates are down (64 of 512 units,
@@ -69,8 +72,8 @@ while k < steps
   alter @vtn[pwl] = [ 0 $&before_minus 35n $&before_minus 36n $&minus ]
   set latch_value=-1
   set supply_value=-1
-  * Cap the step at 0.5 ns at reltol 1e-5, which gave every offset of 12 seeds as 0.1 ns at
-  * reltol 1e-4 did, in two thirds of the time. A step near 20p stalls at a clock breakpoint.
+  * Cap the step at 0.5 ns, since a 1 ns cap saved nothing. A step near 20p stalls at a clock
+  * breakpoint.
   tran 0.5n 95n
   let q_end=-1
   meas tran q_end find v(q) at=94n

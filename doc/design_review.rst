@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - The MSB residue at decision 2 lands on the weight-128 codes in both states, so a DAC that passes the 35 ns row fails the DNL row.
      - moderate
      - 25 ns to 0.5 LSB at ss_cold is a design limit, and the model takes its residue from the settle deck.
-     - ``dac_settle.settle_ns`` at ss_cold on the extracted array, in ``signoff/cdac_array.toml`` and ``signoff/hagstone_sar.toml``. The model bench reruns the settle deck at each corner and adds the residue to the next decision. The planted fault ``tests/faults/driver_width_decimal.patch`` settles in 30.7 ns at ss_cold, inside the settle row, and the row ``dac_settle_residue`` catches it with the plate 0.51 LSB off at the decision (``signoff sim`` on the schematic, 2026-12-25).
+     - ``dac_settle.settle_ns`` at ss_cold on the extracted array, in ``signoff/cdac_array.toml`` and ``signoff/hagstone_sar.toml``. The model bench reruns the settle deck at each corner and adds the residue to the next decision. The planted fault ``tests/faults/driver_width_decimal.patch`` settles in 30.7 ns at ss_cold, inside the settle row, and the model's DNL at ss_cold catches it through the settling residue, 0.97 LSB against 0.5. The project's row ``dac_settle_residue`` reads the plate 0.51 LSB off at the decision under the fault, against 0.0005 LSB without it (``signoff sim`` on the schematic, 2026-12-25).
    * - R8
      - The noise budget added to 0.77 mV rms, which gives 58.2 dB against the 59 dB stretch.
      - moderate

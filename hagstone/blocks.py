@@ -188,15 +188,16 @@ wrdata units.dat {currents}
     return mean, sigma
 
 
-def comparator(folder, header, netlist, cells):
-    """Input-referred noise (a .noise estimate) and offset of the comparator, in volts."""
-    noise_output, _ = run_ngspice(folder, "comparator_noise",
-                                  plain_deck(BENCHES / "comparator_noise.sp", header, netlist, cells))
-    offset_output, _ = run_ngspice(folder, "comparator_offset",
-                                   plain_deck(BENCHES / "comparator_offset.sp", header, netlist, cells))
-    noise = printed(noise_output, "vn_rms_mv", "comparator_noise") * 1e-3
-    offset = printed(offset_output, "vos_mv", "comparator_offset") * 1e-3
-    return noise, offset
+def comparator_noise(folder, header, netlist, cells):
+    """Input-referred noise of the comparator, a .noise estimate, in volts."""
+    output, _ = run_ngspice(folder, "comparator_noise", plain_deck(BENCHES / "comparator_noise.sp", header, netlist, cells))
+    return printed(output, "vn_rms_mv", "comparator_noise") * 1e-3
+
+
+def comparator_offset(folder, header, netlist, cells):
+    """Input offset of the comparator without mismatch, in volts."""
+    output, _ = run_ngspice(folder, "comparator_offset", plain_deck(BENCHES / "comparator_offset.sp", header, netlist, cells))
+    return printed(output, "vos_mv", "comparator_offset") * 1e-3
 
 
 def trim_step(folder, header, netlist, cells):

@@ -160,9 +160,12 @@ def corner_parameters(folder, header, netlist, vdd, vref, vcm, cells, temperatur
                                   piece_units=units)
 
     # Measure the comparator
-    noise, offset = blocks.comparator(folder, header, netlist, cells)
+    # Skip the noise run in the agreement run, which has no noise.
+    noise = blocks.comparator_noise(folder, header, netlist, cells) if full else 0.0
+    offset = blocks.comparator_offset(folder, header, netlist, cells)
     parameters = replace(parameters, **comparator_terms(noise, offset, full))
-    log["comparator_noise_mv"] = noise * 1e3
+    if full:
+        log["comparator_noise_mv"] = noise * 1e3
     log["comparator_offset_mv"] = offset * 1e3
 
     # Take the attenuation from the transistors

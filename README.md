@@ -120,8 +120,8 @@ The stock clock tree stage repairs with an ideal clock, so a hook reads the proj
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/pair_width_decimal.patch` | comparator input pair entered a decade too narrow | `comparator_offset` |
-| `tests/faults/driver_width_decimal.patch` | driver pull-up entered a decade too narrow, which still settles within the 35 ns of the settle row at ss_cold (30.7 ns) | `dac_settle_residue`, the plate 0.51 LSB off when the comparator fires |
+| `tests/faults/pair_width_decimal.patch` | comparator input pair entered a decade too narrow | `comparator_offset_ff_hot`, the locked offset row at ff_hot, 7.96 mV against 6 |
+| `tests/faults/driver_width_decimal.patch` | driver pull-up entered a decade too narrow, which still settles within the 35 ns of the settle row at ss_cold (30.7 ns) | `dnl_ss_cold`, the locked DNL row at ss_cold, through the model's settling residue |
 | `tests/faults/start_levels_fixed.patch` | start levels left in place when the swap toggles | `controller_bench` |
 | `tests/faults/shared_track.patch` | two pieces' bottom plates on one Metal4 track in the layout | LVS of `signoff/cdac_array.toml` |
 
@@ -326,6 +326,6 @@ The convert bench simulates one conversion of reset and ten conversions, 11.1 us
 | ss_cold | 317 s | 164 s | 499 s | 168 s | about 65 s |
 | ff_hot | 341 s | 175 s | 509 s | 165 s | about 65 s |
 
-The convert bench still misses its budget, which is listed in `signoff/pending`. The driver fault reruns the settle deck at ss_cold alone, through the project's row `dac_settle_residue`.
+The convert bench still misses its budget, which is listed in `signoff/pending`. The driver fault reruns the model bench at ss_cold alone, through the project's row `dnl_ss_cold`.
 
 A clean clone of the last commit ran `.ci/run` under `/usr/bin/time` on 2026-12-24, with an empty HOME and CI=true on this 8-core machine. It exited 0 in 16 min 37 s of wall time and 5404 s of user and 78 s of system CPU, 91.4 CPU-minutes, against 30 minutes and 110 CPU-minutes. Its 307 pytest cases passed, `signoff/cdac_array.toml` ended in SIGNOFF PASS, and `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN with 24 of 26 rows met, the two open rows listed, and all three of its faults caught. A machine with fewer cores was not tried.
