@@ -68,26 +68,7 @@ def plain_deck(path, header, netlist, cells):
 
 def netlist_units(netlist, cell="cdac_array"):
     """MIM units on each bottom-plate port of the array, counted through the netlist's hierarchy."""
-    subcircuits = {}
-    current = None
-    for raw in Path(netlist).read_text().splitlines():
-        line = raw.strip()
-        if line.startswith("+") and current is not None:
-            if not current["lines"]:
-                current["ports"] += line[1:].split()
-            else:
-                current["lines"][-1] += " " + line[1:]
-            continue
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = {"ports": words[2:], "lines": []}
-            subcircuits[words[1].lower()] = current
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(line)
+    subcircuits = read_subcircuits(netlist)
     if cell not in subcircuits:
         raise BlockRunError(f"{netlist}: no subcircuit {cell}")
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
+from hagstone import blocks
+
 SEEDS = 30
 WORD_BITS = 7
 # Search the residue within +-0.8 mV in 0.1 mV bins, and again over +-3.2 mV if it lands at an edge
 RESIDUE_RANGES_V = ((0.0008, 4), (0.0032, 6))
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MISMATCH_SECTIONS = r"(mos_\w+|res_\w+|cap_\w+|hbt_\w+)"
 
 
@@ -50,6 +51,7 @@ def seed_deck(header, netlist, seed):
     residue = "\n".join(
         f"let residue_range_{index}={span}\nlet residue_steps_{index}={steps}"
         for index, (span, steps) in enumerate(RESIDUE_RANGES_V))
+    alters = "\n".join(f"    if j = {bit}\n      alter vtrim{bit} dc = $&level\n    end" for bit in reversed(range(WORD_BITS)))
     return f"""* Comparator trim search, seed {seed}
 {header}
 .include {netlist}
@@ -124,27 +126,7 @@ while k >= 0
     if j = 6
       let level=supply-level
     end
-    if j = 6
-      alter vtrim6 dc = $&level
-    end
-    if j = 5
-      alter vtrim5 dc = $&level
-    end
-    if j = 4
-      alter vtrim4 dc = $&level
-    end
-    if j = 3
-      alter vtrim3 dc = $&level
-    end
-    if j = 2
-      alter vtrim2 dc = $&level
-    end
-    if j = 1
-      alter vtrim1 dc = $&level
-    end
-    if j = 0
-      alter vtrim0 dc = $&level
-    end
+{alters}
     let j=j-1
   end
 
@@ -248,13 +230,10 @@ print residual_mv
 
 def printed(output, name, where):
     """The one value that a run printed as 'name = value'."""
-    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, flags=re.MULTILINE)
-    if len(values) != 1:
-        raise TrimError(f"{where}: expected one '{name} = value' line, found {len(values)}")
-    value = float(values[0])
-    if not np.isfinite(value):
-        raise TrimError(f"{where}: {name} is {value}")
-    return value
+    try:
+        return blocks.printed(output, name, where)
+    except blocks.BlockRunError as error:
+        raise TrimError(str(error)) from None
 
 
 def read_seed(output, where="seed"):
