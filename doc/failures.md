@@ -341,3 +341,13 @@ Fix: the sweep runs at reltol 1e-5 with a 1 ns step cap, where the steps of word
 
 Cause: the units' drains fall to VSS in every evaluation, which kicked the shared unit gates 50 mV down and, at reset, back up. Fed by a 0.45 uA diode, the gates recovered with a time constant of about 48 ns, so a decision 62.5 ns after another saw them 12 mV high and about 20% more trim current than the first decision after idle, where the controller's search sets the word. `comparator_trim` read a residue of about 5% of the searched word in mV, 0.546 mV sigma at tt against 0.5 mV. In the converter that difference between decision 1 and the later decisions would have been a DNL error at mid-code.
 Fix: the diode runs at 3.6 uA with 136 fingers, and the gates now sit within 0.3 mV of their idle level at every decision. The residue fell to 0.141 mV sigma at tt, for 3.2 uA more from VDD.
+
+## Driver fault not caught, settle deck quit
+
+Cause: under the planted driver fault the plate was still 1.0 mV off its final value when the comparator fired at ss_cold, and the settle deck quit on that. The model then had no settling time and stopped, and a crash is no catch, so the clean-clone CI run of 2026-12-24 ended in SIGNOFF FAIL.
+Fix: the deck measures a settling that ends after the decision from the decision on, prints it, and prints the plate's error at the decision as `dac_settle.decide_error_lsb`. The model's DNL at ss_cold then reads 0.97 LSB under the fault.
+
+## CI over its CPU budget
+
+Cause: the offset trim put 55 devices into every comparator and core run, and the trim's own benches came on top. The clean-clone CI run of 2026-12-24 took 129.5 CPU-minutes against 110. The offset bench and its fault rerun, 90 samples each at reltol 1e-5, were the largest share that could be cut without losing a check.
+Fix: the offset search runs at reltol 1e-4, which moved 12 of 30 offsets at tt by one 0.1 mV bin and their sigma by 0.002 mV, in 60% of the CPU. The pair fault names the offset row at ff_hot alone, where the fault moves the sigma most (8.0 mV against 6). The convert bench's agreement run leaves out the comparator's noise run, which it never used.
