@@ -1,9 +1,5 @@
 """Controller, reset and calibration bench readers"""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,7 +8,6 @@ from benches import calibration_bench, controller_bench, controller_reset
 from benches.controller_bench import BenchError
 from hagstone.model import PIECE_UNITS, Parameters, driver_words, start_levels, track_levels
 
-ROOT = Path(__file__).resolve().parents[1]
 MAIN_LINES = 4
 RESETS = 2
 
@@ -253,14 +248,14 @@ def test_calibration_noise_generator_known_values():
     assert calibration_bench.noise_of(0xFFFFFFFF, 2) == 1020
 
 
-def test_calibration_bench_runs_clean(tmp_path):
-    say("running the calibration bench, five calibrations in Icarus, about 40 s")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "calibration_bench.py")], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    print(result.stdout[-3000:] + result.stderr[-3000:])
-    assert result.returncode == 0
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert figures["mismatches"] == "0"
-    assert figures["calibrations"] == "5"
-    assert int(figures["conversions"]) > 5 * 8423
+def test_calibration_bench_plans_five_calibrations():
+    # The bench's Icarus run is the signoff row calibration_bench, which counts every calibration
+    say("building the calibration bench's scenarios without running Icarus")
+    generator = np.random.default_rng(calibration_bench.SEED)
+    weights = calibration_bench.draw_weights(generator)
+    scenarios = calibration_bench.build_scenarios(generator, weights)
+    calibrations = sum(len(scenario.calibrations) for scenario in scenarios)
+    conversions = sum(len(scenario.lines) for scenario in scenarios)
+    say(f"{len(scenarios)} scenarios, {calibrations} calibrations, {conversions} conversions")
+    assert calibrations == 5
+    assert conversions > 5 * 8423
