@@ -1,6 +1,5 @@
 """Controller, reset and calibration bench readers"""
 
-
 import numpy as np
 import pytest
 
