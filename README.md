@@ -220,7 +220,7 @@ The full scale gives the gain error directly: 2 Vpp against the measured figure.
 
 `make corners` runs the convert bench at every corner through `signoff sim` and prints one table of codes, swap states and fit errors. `make mc` runs it under fixed-seed mismatch through `benches/mc.toml`, with 10 seeds at tt and 5 at each of ss_cold and ff_hot. Each seed draws the kit's MOS mismatch and its cap_cmim mismatch, since signoff loads the kit's mismatch sections (`mos_*_mismatch` and `cap_*_mismatch`) for a sampled run. `make crossings` runs each block's shortest bench at four corners that the specification's ranges allow beyond the three of CI. All three are outside CI.
 
-Every seed met the 2 LSB of the convert rows in `make mc` of 2026-12-24, with the 2 ns maximum step of the convert bench.
+Every seed met the 2 LSB of the convert rows in `make mc` of 2026-12-24, with the 2 ns maximum step of the convert bench, on the circuits before the offset trim. It was not rerun with the trim, whose added current shows in the power of the convert rows above.
 
 | corner | seeds | worst error after endpoint fit | power | full scale |
 |---|---|---|---|---|
