@@ -230,16 +230,19 @@ Every seed met the 2 LSB of the convert rows in `make mc` of 2026-12-24, with th
 
 An earlier `make mc` of 2026-12-23, with a 4 ns maximum step, lost seed 4 at ss_cold and at ff_hot. ngspice stopped with 'timestep too small' at 9.157 us, a falling clock edge of the comparator in the track phase of the +1.0 V conversion. Its other 18 seeds gave 0 to 1.00 LSB. The bench's step is now capped at 2 ns, and `doc/failures.md` records the case.
 
-The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wcs passives, ss_cold with bcs passives, and ff at 1.32 V and -40 C (`benches/crossings.toml`). The table comes from `make crossings` of 2026-12-24 on the circuits of the last commit, with the extracted array. Three stress figures miss, and `signoff/pending` lists them (`crossing_stress` and the held row). At ff_cold_high the stress run stopped with 'timestep too small' on the vref node, so it gave no figure.
+The crossings are ff at 1.08 V and 105 C, ss at 1.32 V and 105 C, ff_hot with wcs passives, ss_cold with bcs passives, and ff at 1.32 V and -40 C (`benches/crossings.toml`). The table comes from `make crossings` of 2026-12-25 on the trimmed comparator, with the extracted array. It took 6 min 8 s of wall time and 2000 s of CPU. Five stress figures miss, and `signoff/pending` lists them (`crossing_stress` and the held row).
 
 | bench | ff_hot_low | ss_hot_high | ff_hot_passive_wcs | ss_cold_passive_bcs | ff_cold_high | limit |
 |---|---|---|---|---|---|---|
-| hold_droop.drift_lsb | 0.114 | 0.030 | 0.094 | 0.007 | 0.043 | 0.25 |
-| switch_stress.held_v | 1.170 | 1.328 | 1.325 | 1.169 | no figure | 1.32 |
-| switch_stress.peak_v | 1.393 | 1.438 | 1.427 | 1.333 | no figure | 1.5 |
-| switch_stress.overrange_peak_v | 1.262 | 1.587 | 1.498 | 1.407 | no figure | 1.5 |
-| comparator_noise.vn_rms_mv | 0.209 | 0.187 | 0.195 | 0.127 | 0.136 | 0.5 |
-| dac_settle.settle_ns, extracted array | 3.59 | 5.82 | 3.90 | 5.43 | 3.49 | 35 |
+| hold_droop.drift_lsb | 0.113 | 0.030 | 0.094 | 0.007 | 0.042 | 0.25 |
+| switch_stress.held_v | 1.171 | 1.321 | 1.321 | 1.169 | 1.321 | 1.32 |
+| switch_stress.peak_v | 1.318 | 1.434 | 1.416 | 1.326 | 1.422 | 1.5 |
+| switch_stress.overrange_peak_v | 1.263 | 1.573 | 1.499 | 1.399 | 1.544 | 1.5 |
+| comparator_noise.vn_rms_mv | 0.228 | 0.201 | 0.212 | 0.143 | 0.154 | 0.5 |
+| dac_settle.settle_ns, extracted array | 3.59 | 5.81 | 3.89 | 5.42 | 3.48 | 35 |
+| dac_settle.decide_error_lsb, extracted array | 0.0125 | 0.0012 | 0.0113 | 0.0002 | 0.0048 | 0.05 |
+
+The held figure of 1.321 V falls on the switch's series device xmnba, drain to source at 100.8 ns, in reset just before the first track, at ss_hot_high and ff_cold_high, and on the pre-driver PMOS of reference driver 16 with wcs passives. The over-range peaks of 1.573 and 1.544 V fall on the discharge cascode xmngd1, drain to source, with one pin at VDD. The previous `make crossings`, on the circuits before the offset trim, stopped at ff_cold_high with 'timestep too small' on the vref node. This one gave every figure.
 
 ## Sizing
 
