@@ -23,53 +23,54 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.57 | 0.43 | 0.57 | at most 2 LSB | transistors, extracted array | round4 |
-| convert.power_uw, VDD only | 16.91 | 12.23 | 22.40 | at most 30 uW at tt | transistors, extracted array | round4 |
-| convert.vref_uw, the reference | 5.07 | 5.19 | 5.35 | none | transistors, extracted array | round4 |
-| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 0 | 1 | at most 1 LSB | model and transistors | round4 |
-| convert.full_scale_vpp | 1.963 | 1.967 | 1.955 | 2 Vpp specified | transistors, extracted array | round4 |
-| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.286 | 0.295 | 0.338 | at most 0.5 LSB | model | round4 |
-| model.sndr_db, -1 dBFS near 490 kHz, calibrated 12-bit output, worst of 100 seeds | 59.74 | 59.87 | 59.17 | at least 56 dB (59 dB stretch) | model | round4 |
-| model.sfdr_db, the same tone and output | 72.54 | 72.62 | 69.34 | 72 dB stretch | model | round4 |
-| model.sndr_raw_db, the same tone on the raw 10-bit output, the project's own row | 58.59 | 58.68 | 58.35 | at least 56 dB | model | round4 |
-| model.sfdr_raw_db, the same, for the record | 63.44 | 63.40 | 63.87 | none | model | round4 |
-| model.unit_spread_pct, largest piece's deviation a unit from the 64-unit halves, the project's own row | 0.125 | 0.115 | 0.136 | at most 0.3% | extracted array | round4 |
-| model.sampled_h3_dbc, full-scale tone, the project's own row | -76.17 | -85.90 | -70.10 | at most -80 dBc | one switch on an array side, transistors | round4 |
-| comparator_noise.vn_rms_mv, estimate from .noise, at 0.61 V common mode | 0.173 | 0.132 | 0.223 | at most 0.5 mV rms | schematic | round4 |
-| comparator_offset.vos_mv, sigma of 30 seeds, at 0.61 V common mode, trim word zero | 2.47 | 2.27 | 2.74 | at most 6 mV | schematic | round4 |
-| comparator_trim_sweep.range_low_mv and range_high_mv, the project's own rows | -14.72, +14.48 | -12.43, +12.24 | -19.11, +18.80 | beyond -12 and +12 mV | schematic | round4 |
-| comparator_trim_sweep.step_max_mv and reversals, the project's own rows | 0.246, 0 | 0.202, 0 | 0.322, 0 | at most 0.4 mV, none | schematic | round4 |
-| comparator_trim.residual_mv, sigma of 30 seeds after the controller's search, the project's own row | 0.141 | 0.159 | 0.191 | at most 0.5 mV | schematic | round4 |
-| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | 4.45 | 5.90 | 3.55 | at most 35 ns at ss_cold | extracted array | round4 |
-| hold_droop.drift_lsb, larger plate loss from the lift through ten decisions, the project's own row | 0.032 | 0.005 | 0.111 | at most 0.25 LSB | transistors, extracted array | round4 |
-| switch_stress.held_v, the project's own row | 1.202 | 1.187 | 1.321 | at most 1.32 V | transistors, extracted array | round4 |
-| switch_stress.peak_v, the project's own row | 1.310 | 1.356 | 1.428 | at most 1.5 V | transistors, extracted array | round4 |
-| switch_stress.overrange_peak_v, the project's own row | 1.452 | 1.430 | 1.496 | at most 1.5 V | transistors, extracted array | round4 |
-| controller_bench.failures | 0 | | | 0 | logic simulation | round4 |
-| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | round4 |
-| calibration_bench.mismatches, five calibrations bit for bit, the project's own row | 0 | | | 0 | Icarus | round4 |
-| controller_flow.route_violations, antenna, slew, capacitance and fanout violations, unregistered_outputs | 0 each | | | 0 | stock OpenROAD flow | delays |
-| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.431, 0.162 | | | at least 0 | stock OpenROAD flow | delays |
+| convert.max_error_lsb, 8 levels over +-0.9 V after endpoint fit | 0.57 | 0.43 | 0.57 | at most 2 LSB | transistors, extracted array | CI |
+| convert.power_uw, VDD only | 16.91 | 12.23 | 22.40 | at most 30 uW at tt | transistors, extracted array | CI |
+| convert.vref_uw, the reference | 5.07 | 5.19 | 5.35 | none | transistors, extracted array | CI |
+| convert.model_diff_lsb, model against transistors on the 8 codes | 1 | 0 | 1 | at most 1 LSB | model and transistors | CI |
+| convert.full_scale_vpp | 1.963 | 1.967 | 1.955 | 2 Vpp specified | transistors, extracted array | CI |
+| model.dnl_worst_lsb, code density with rotation, worst of 100 seeds | 0.286 | 0.295 | 0.338 | at most 0.5 LSB | model | CI |
+| model.sndr_db, -1 dBFS near 490 kHz, calibrated 12-bit output, worst of 100 seeds | 59.72 | 59.87 | 59.17 | at least 56 dB (59 dB stretch) | model | CI |
+| model.sfdr_db, the same tone and output | 72.62 | 72.62 | 69.34 | 72 dB stretch | model | CI |
+| model.sndr_raw_db, the same tone on the raw 10-bit output, the project's own row | 58.55 | 58.68 | 58.35 | at least 56 dB | model | CI |
+| model.sfdr_raw_db, the same, for the record | 63.36 | 63.40 | 63.87 | none | model | CI |
+| model.unit_spread_pct, largest piece's deviation a unit from the 64-unit halves, the project's own row | 0.125 | 0.115 | 0.136 | at most 0.3% | extracted array | CI |
+| model.sampled_h3_dbc, full-scale tone, the project's own row | -76.17 | -85.90 | -70.10 | at most -80 dBc | one switch on an array side, transistors | CI |
+| comparator_noise.vn_rms_mv, estimate from .noise, at 0.61 V common mode | 0.173 | 0.132 | 0.223 | at most 0.5 mV rms | schematic | CI |
+| comparator_offset.vos_mv, sigma of 30 seeds, at 0.61 V common mode, trim word zero | 2.47 | 2.27 | 2.76 | at most 6 mV | schematic | CI |
+| comparator_trim_sweep.range_low_mv and range_high_mv, the project's own rows | -14.72, +14.48 | -12.43, +12.24 | -19.11, +18.80 | beyond -12 and +12 mV | schematic | CI |
+| comparator_trim_sweep.step_max_mv and reversals, the project's own rows | 0.246, 0 | 0.202, 0 | 0.322, 0 | at most 0.4 mV, none | schematic | CI |
+| comparator_trim.residual_mv, sigma of 30 seeds after the controller's search, the project's own row | 0.141 | 0.159 | 0.191 | at most 0.5 mV | schematic | CI |
+| dac_settle.settle_ns, to 0.5 LSB after the weight-256 move, comparator clocked | 4.45 | 5.90 | 3.55 | at most 35 ns at ss_cold | extracted array | CI |
+| dac_settle.decide_error_lsb, plate error at the comparator's edge, the project's own row | | 0.0005 | | at most 0.05 LSB at ss_cold | extracted array | CI |
+| hold_droop.drift_lsb, larger plate loss from the lift through ten decisions, the project's own row | 0.032 | 0.005 | 0.111 | at most 0.25 LSB | transistors, extracted array | CI |
+| switch_stress.held_v, the project's own row | 1.202 | 1.187 | 1.321 | at most 1.32 V | transistors, extracted array | CI |
+| switch_stress.peak_v, the project's own row | 1.310 | 1.356 | 1.428 | at most 1.5 V | transistors, extracted array | CI |
+| switch_stress.overrange_peak_v, the project's own row | 1.452 | 1.430 | 1.496 | at most 1.5 V | transistors, extracted array | CI |
+| controller_bench.failures | 0 | | | 0 | logic simulation | CI |
+| controller_reset.unknown_outputs and hold_state_misses | 0, 0 | | | 0 | Icarus | CI |
+| calibration_bench.mismatches, five calibrations bit for bit, the project's own row | 0 | | | 0 | Icarus | CI |
+| controller_flow.route_violations, antenna, slew, capacitance and fanout violations, unregistered_outputs | 0 each | | | 0 | stock OpenROAD flow | CI |
+| controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.431, 0.162 | | | at least 0 | stock OpenROAD flow | CI |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24 on the circuits of the commit that runs the trim's diode at 3.6 uA. The logic benches ran at each corner there with the same result, and CI runs them once. The run "delays" is `make delays` of the same day, which runs the flow bench on the controller with the calibration and writes the bridges' delays. After round4 the offset bench's first evaluation moved from 31 ns to 2 ns into each step, which shortens it by a quarter, and its run at tt (`signoff sim signoff/hagstone_sar.toml comparator_offset --corner tt`) gave the same 30 offsets as round4, bit for bit, in 287 s of CPU. The clean-clone CI run named under "Run times" repeats every row.
+The run "CI" is the clean-clone `.ci/run` of 2026-12-25 named under "Run times", on the commit "Say the Monte Carlo paragraph's runs predate the offset trim". It ran the logic benches once. The rows at tt and ff_hot of `dac_settle.settle_ns` come from the model bench's settle run in the same CI run, since the settle row itself runs at ss_cold alone. The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24, on the circuits of the commit that runs the trim's diode at 3.6 uA. Between round4 and CI the offset bench moved to reltol 1e-4 and a two-pass search, and the settle deck gained its residue at the comparator's edge. CI repeated every figure of round4 except the model's four tone figures at tt (SNDR 59.74 to 59.72 dB, SFDR 72.54 to 72.62 dB, raw SNDR 58.59 to 58.55 dB, raw SFDR 63.44 to 63.36 dB) and the offset sigma at ff_hot (2.74 to 2.76 mV). The offset search and the settle deck changed between the two runs, and the move at tt was not traced to either.
 
 Every binding row is met at every corner, and so are the comparator trim's rows and the raw output's SNDR. The SNDR stretch row is met at every corner on the calibrated output. The SFDR stretch row is met at tt and ss_cold, and missed at ff_hot with 69.34 dB, where the largest spur is the sampling switch's third harmonic (-70.1 dBc). The held stress at ff_hot and that third harmonic stand in `signoff/pending` with their causes, and the section "Sampling switch and lift" explains them. Every open item stands in `signoff/pending`, and `make check` prints that list at its end.
 
-The offset trim costs VDD power. Its units, diode and reference draw about 10 uA through every phase, so that the gates of its units stay settled. The registered controller, the gated comparator and the flow's delays in the bridges had taken the VDD power down by a quarter before the trim was added. The table gives the same bench at each step. The first two rows come from the circuits of the previous release, and the third from round4.
+The offset trim costs VDD power. Its units, diode and reference draw about 10 uA through every phase, so that the gates of its units stay settled. The registered controller, the gated comparator and the flow's delays in the bridges had taken the VDD power down by a quarter before the trim was added. The table gives the same bench at each step. The first two rows come from the circuits of the previous release, and the third from CI.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | convert.power_uw, every comparator firing, no trim | 5.06 | 3.99 | 7.25 |
 | convert.power_uw, cycles 4 to 13 only, no trim | 3.77 | 3.05 | 5.25 |
-| convert.power_uw, with the trim (round4) | 16.91 | 12.23 | 22.40 |
+| convert.power_uw, with the trim (CI) | 16.91 | 12.23 | 22.40 |
 | convert.vref_uw, every comparator firing, no trim | 3.62 | 3.82 | 3.58 |
 | convert.vref_uw, cycles 4 to 13 only, no trim | 3.76 | 3.92 | 3.72 |
-| convert.vref_uw, with the trim (round4) | 5.07 | 5.19 | 5.35 |
+| convert.vref_uw, with the trim (CI) | 5.07 | 5.19 | 5.35 |
 
 The reference drew 4.86, 4.99 and 5.15 uW in round3 of the previous release. The array placed from its coupling map, the controller's calibration and the trim came between the two runs, and the 4% rise was not traced to any one of them.
 
-The measured full scale falls 1.6% to 2.3% short of 2 Vpp in round4, because the top-plate parasitic (the array's wiring to VSS, the comparator's input and the switches' junctions) attenuates the DAC and not the sampled input. Inputs of +-1.0 V read 1023 and 0. This shortfall is listed in `signoff/pending`.
+The measured full scale falls 1.6% to 2.3% short of 2 Vpp in CI, because the top-plate parasitic (the array's wiring to VSS, the comparator's input and the switches' junctions) attenuates the DAC and not the sampled input. Inputs of +-1.0 V read 1023 and 0. This shortfall is listed in `signoff/pending`.
 
 ## Error and noise model
 
@@ -87,9 +88,9 @@ The measured full scale falls 1.6% to 2.3% short of 2 Vpp in round4, because the
 | hold loss against plate level | `hagstone/hold.py`, the hold run of the `hold_droop` bench, with plates sampled at 0.03 and 0.97 V and lifted |
 | trim step | `benches/comparator_trim_sweep.sp` with only its two end words searched, the mean step over the word's range |
 
-The model (`hagstone/model.py`) draws each piece as the sum of its own units at the measured sigma, adds kT/C and comparator noise to every decision, and runs the controller's switching with both swap states and their start levels. Before its tone, each seed runs the controller's calibration (`hagstone/calibration.py`) with its comparator noise, with the trim's mean step from the sweep deck's two ends. The calibrated seed then keeps its trim word, and its state-1 codes lose the correction. DNL comes from code density on a ramp of 262144 points with rotation active (about 245 hits a code) on the 10-bit decision code without calibration. SNDR and SFDR come from a coherent 4096-point record of 2003 cycles at -1 dBFS on the calibrated 12-bit output, and the bench prints them for the raw 10-bit output too. Each figure is the worst of 100 fixed seeds. The bench refuses a zero or implausible unit sigma and stops when any block run fails. It took 537, 556 and 531 s of CPU at tt, ss_cold and ff_hot in round4.
+The model (`hagstone/model.py`) draws each piece as the sum of its own units at the measured sigma, adds kT/C and comparator noise to every decision, and runs the controller's switching with both swap states and their start levels. Before its tone, each seed runs the controller's calibration (`hagstone/calibration.py`) with its comparator noise, with the trim's mean step from the sweep deck's two ends. The calibrated seed then keeps its trim word, and its state-1 codes lose the correction. DNL comes from code density on a ramp of 262144 points with rotation active (about 245 hits a code) on the 10-bit decision code without calibration. SNDR and SFDR come from a coherent 4096-point record of 2003 cycles at -1 dBFS on the calibrated 12-bit output, and the bench prints them for the raw 10-bit output too. Each figure is the worst of 100 fixed seeds. The bench refuses a zero or implausible unit sigma and stops when any block run fails. It took 643, 653 and 623 s of CPU at tt, ss_cold and ff_hot in CI, block runs included.
 
-In round4 the calibration measured state differences of -0.35 to +0.41 LSB over the 100 seeds at every corner, took -1 to +2 quarter LSB from state 1, and set no range flag. The raw output's SFDR of 63.4 to 63.9 dB rose to 72.5 and 72.6 dB at tt and ss_cold. At ff_hot it reached 69.3 dB, where the switch's third harmonic sets the largest spur.
+In CI the calibration measured state differences of -0.36 to +0.41 LSB over the 100 seeds at every corner, took -1 to +2 quarter LSB from state 1, and set no range flag. The raw output's SFDR of 63.4 to 63.9 dB rose to 72.6 dB at tt and ss_cold. At ff_hot it reached 69.3 dB, where the switch's third harmonic sets the largest spur.
 
 The convert bench runs the pieces, the comparator and the transfer run beside its own transient and converts the same eight levels in the same swap states with the model, without mismatch or noise. Where a code differs by one, the model's code position (found by bisection between its code edges) lies within 0.03 LSB of the transistors' code. The settling residue and hold drift are left out of that run, since they stay below 1e-6 LSB and about 0.05 LSB.
 
@@ -120,8 +121,8 @@ The stock clock tree stage repairs with an ideal clock, so a hook reads the proj
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/pair_width_decimal.patch` | comparator input pair entered a decade too narrow | `comparator_offset_ff_hot`, the locked offset row at ff_hot, 7.96 mV against 6 |
-| `tests/faults/driver_width_decimal.patch` | driver pull-up entered a decade too narrow, which still settles within the 35 ns of the settle row at ss_cold (30.7 ns) | `dnl_ss_cold`, the locked DNL row at ss_cold, through the model's settling residue |
+| `tests/faults/pair_width_decimal.patch` | comparator input pair entered a decade too narrow | `comparator_offset_ff_hot`, the locked offset row at ff_hot, 7.99 mV against 6 in CI |
+| `tests/faults/driver_width_decimal.patch` | driver pull-up entered a decade too narrow, which still settles within the 35 ns of the settle row at ss_cold (30.7 ns) | `dnl_ss_cold`, the locked DNL row at ss_cold, through the model's settling residue, 0.97 LSB against 0.5 in CI |
 | `tests/faults/start_levels_fixed.patch` | start levels left in place when the swap toggles | `controller_bench` |
 | `tests/faults/shared_track.patch` | two pieces' bottom plates on one Metal4 track in the layout | LVS of `signoff/cdac_array.toml` |
 
@@ -184,11 +185,11 @@ With the gate at VSS, a plate held near VSS would leak through the output device
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
-| hold_droop.drift_lsb | 0.032 | 0.005 | 0.110 | at most 0.25 LSB | round3 |
-| switch_stress.held_v, within full scale | 1.208 | 1.187 | 1.322 | at most 1.32 V | round3 |
-| switch_stress.peak_v, within full scale | 1.309 | 1.362 | 1.430 | at most 1.5 V | round3 |
-| switch_stress.overrange_peak_v, both pins at VSS or one at VDD | 1.468 | 1.437 | 1.496 | at most 1.5 V | round3 |
-| model.sampled_h3_dbc, third harmonic of a full-scale tone | -78.45 | -92.45 | -69.44 | at most -80 dBc | round3 |
+| hold_droop.drift_lsb | 0.032 | 0.005 | 0.111 | at most 0.25 LSB | CI |
+| switch_stress.held_v, within full scale | 1.202 | 1.187 | 1.321 | at most 1.32 V | CI |
+| switch_stress.peak_v, within full scale | 1.310 | 1.356 | 1.428 | at most 1.5 V | CI |
+| switch_stress.overrange_peak_v, both pins at VSS or one at VDD | 1.452 | 1.430 | 1.496 | at most 1.5 V | CI |
+| model.sampled_h3_dbc, third harmonic of a full-scale tone | -76.17 | -85.90 | -70.10 | at most -80 dBc | CI |
 | Ron over 0 to 1 V | | 126 to 252 ohm | | below 500 ohm at ss_cold | `signoff sim benches/switch_char.toml switch_ron --corner ss_cold` |
 
 The row `hold_droop` converts a plate sampled at 0.03 V and one at 0.97 V through the ten decisions of their code with the comparator clocked, as in the converter. It reads each plate in a reset phase of cycle 4 once the lift has settled, returns every bottom plate to the post-lift pattern after decision 10, and reads again at the same phase of cycle 14. The difference is the charge lost, with no capacitance ratio in it. The off current from the lift instant to the first read is added at the plate's rate before that read. The model takes the same run's losses against plate level.
@@ -212,7 +213,7 @@ The sampled error of a full-scale tone misses its -80 dBc third-harmonic aim at 
 | size | 115.5 x 81.4 um (9394 um2) |
 | top plate to VSS, extracted | 19.8 fF, 1.07% of the array |
 | top plate to the bottom-plate wiring, extracted | 182 fF, which moves with the DAC |
-| full scale at tt, ss_cold and ff_hot | 1.963, 1.967 and 1.955 Vpp in round4, a gain error of -1.8%, -1.6% and -2.3% |
+| full scale at tt, ss_cold and ff_hot | 1.963, 1.967 and 1.955 Vpp in CI, a gain error of -1.8%, -1.6% and -2.3% |
 
 The full scale gives the gain error directly: 2 Vpp against the measured figure. The comparator's input and the switches' junctions add to the extracted top-plate parasitic, and together they set the shortfall.
 
@@ -321,14 +322,25 @@ The first installs missing Debian packages, checks that the tools are on your PA
 
 ## Run times
 
-The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its transfer run, and beside it the settle, hold, sampled-error and unit runs, each one ngspice process. In run "round3", with six benches side by side on an 8-core machine, they took this much CPU against the plan's budget of 5 minutes for the convert bench.
+The convert bench simulates one conversion of reset and ten conversions, 11.1 us in all, in one ngspice thread, and runs the model's block runs for the agreement beside it. The model bench runs its transfer run, and beside it the settle, hold, sampled-error, unit and trim-step runs, each one ngspice process. In the CI run below, with the benches side by side on this 8-core machine, they took this much CPU.
 
-| corner | convert, ngspice | convert, model's block runs | model bench | switch_stress | hold_droop |
-|---|---|---|---|---|---|
-| tt | 338 s | 168 s | 510 s | 179 s | about 65 s |
-| ss_cold | 317 s | 164 s | 499 s | 168 s | about 65 s |
-| ff_hot | 341 s | 175 s | 509 s | 165 s | about 65 s |
+| corner | convert, ngspice | convert, model's block runs | model bench | comparator_trim | switch_stress | hold_droop |
+|---|---|---|---|---|---|---|
+| tt | 452 s | 186 s | 643 s | 292 s | 211 s | 124 s |
+| ss_cold | 375 s | 174 s | 653 s | 294 s | 183 s | 97 s |
+| ff_hot | 480 s | 165 s | 623 s | 285 s | 195 s | 107 s |
 
-The convert bench still misses its budget, which is listed in `signoff/pending`. The driver fault reruns the model bench at ss_cold alone, through the project's row `dnl_ss_cold`.
+The driver fault reruns the model bench at ss_cold alone, through the project's row `dnl_ss_cold`, and took 607 s. The pair fault reruns the 30 offset samples at ff_hot alone, through `comparator_offset_ff_hot`. The offset bench runs 90 samples, each about as long as the model's nominal offset run of 7 to 8 s. The controller's flow took 403 s, and setup, pytest, the array's own signoff and the short decks the rest.
 
-A clean clone of the last commit ran `.ci/run` under `/usr/bin/time` on 2026-12-24, with an empty HOME and CI=true on this 8-core machine. It exited 0 in 16 min 37 s of wall time and 5404 s of user and 78 s of system CPU, 91.4 CPU-minutes, against 30 minutes and 110 CPU-minutes. Its 307 pytest cases passed, `signoff/cdac_array.toml` ended in SIGNOFF PASS, and `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN with 24 of 26 rows met, the two open rows listed, and all three of its faults caught. A machine with fewer cores was not tried.
+A clean clone ran `.ci/run` under `/usr/bin/time` on 2026-12-25, with an empty HOME and CI=true on this 8-core machine. It exited 0 in 22 min 23 s of wall time and 7900 s of user and 122 s of system CPU, 133.7 CPU-minutes. That meets the 30 minutes and misses the 110 CPU-minutes. Its 404 pytest cases passed, `signoff/cdac_array.toml` ended in SIGNOFF PASS, and `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN with 34 of 36 rows met, the two open rows listed, and all three of its faults caught. A machine with fewer cores was not tried. On 2 cores the same CPU would take about 67 minutes.
+
+Three runs measured the budget, and `signoff/pending` lists it as `ci_cpu`.
+
+| run | CPU-minutes | what had changed before it |
+|---|---|---|
+| 2026-12-24 | 129.5 | the trim, the calibration and the coupling-map placement added. The driver fault's settle deck quit, so SIGNOFF FAIL |
+| 2026-12-25, first | 134.3 | the settle deck mended. The offset bench at reltol 1e-4 (442 to 270 s at tt), the offset row at ff_hot alone for the pair fault, and no noise run in the convert bench's agreement |
+| 2026-12-25, second | 133.7 | the offset search in two passes (270 to 203 s at tt), and the Icarus calibration run dropped from pytest, since its signoff row runs it |
+
+Each step above cut a run that another run repeated or a tolerance that moved no figure beyond its search bin. The CPU that stays is the transistor-level simulation that the rows need, since device evaluation took 85% of the analysis time in ngspice's `rusage` of the transfer deck cut to 600 ns at tt. The model bench and the convert bench each run the same transfer and offset decks at each corner (about 180 s a corner), and the hold_droop bench runs the same hold deck as the model bench (about 110 s a corner). Sharing those would save about 15 minutes, which still leaves the budget missed, so it was not done.
+
