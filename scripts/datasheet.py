@@ -47,6 +47,19 @@ SOURCES = {
     "controller_route": "stock OpenROAD flow",
     "controller_slack_slow": "stock OpenROAD flow",
     "controller_slack_fast": "stock OpenROAD flow",
+    "switch_stress_held": "transistors, extracted array",
+    "switch_stress_peak": "transistors, extracted array",
+    "switch_stress_overrange": "transistors, extracted array",
+    "switch_third_harmonic": "one switch on an array side, transistors",
+    "comparator_offset_ff_hot": "schematic, 30 mismatch samples",
+    "dac_settle_residue": "extracted array",
+    "dnl_ss_cold": "model, 100 seeds",
+    "controller_registered": "stock OpenROAD flow",
+    "controller_hold_state": "logic simulation",
+    "controller_antenna": "stock OpenROAD flow",
+    "controller_slew": "stock OpenROAD flow",
+    "controller_capacitance": "stock OpenROAD flow",
+    "controller_fanout": "stock OpenROAD flow",
 }
 
 PORTS = [

@@ -53,7 +53,7 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 | controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.431, 0.162 | | | at least 0 | stock OpenROAD flow | CI |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The run "CI" is the clean-clone `.ci/run` of 2026-12-25 named under "Run times", on the commit "Say the Monte Carlo paragraph's runs predate the offset trim". It ran the logic benches once. The rows at tt and ff_hot of `dac_settle.settle_ns` come from the model bench's settle run in the same CI run, since the settle row itself runs at ss_cold alone. The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24, on the circuits of the commit that runs the trim's diode at 3.6 uA. Between round4 and CI the offset bench moved to reltol 1e-4 and a two-pass search, and the settle deck gained its residue at the comparator's edge. CI repeated every figure of round4 except the model's four tone figures at tt (SNDR 59.74 to 59.72 dB, SFDR 72.54 to 72.62 dB, raw SNDR 58.59 to 58.55 dB, raw SFDR 63.44 to 63.36 dB) and the offset sigma at ff_hot (2.74 to 2.76 mV). The offset search and the settle deck changed between the two runs, and the move at tt was not traced to either.
+The run "CI" is the clean-clone `.ci/run` of 2026-12-25 named under "Run times", on the commit "Say the Monte Carlo paragraph's runs predate the offset trim". It ran the logic benches once. The rows at tt and ff_hot of `dac_settle.settle_ns` come from the model bench's settle run in the same CI run, since the settle row itself runs at ss_cold alone. The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24, on the circuits of the commit that runs the trim's diode at 3.6 uA. Between round4 and CI the offset bench moved to reltol 1e-4 and a two-pass search, and the settle deck gained its residue at the comparator's edge. CI repeated every figure of round4 except the model's four tone figures at tt (SNDR 59.74 to 59.72 dB, SFDR 72.54 to 72.62 dB, raw SNDR 58.59 to 58.55 dB, raw SFDR 63.44 to 63.36 dB) and the offset sigma at ff_hot (2.74 to 2.76 mV). The tone figures at tt moved with the model's nominal comparator offset at tt, which the new offset search reads as -0.049 mV, one 0.098 mV bin below round4's +0.049 mV (the datasheets of both runs give it).
 
 Every binding row is met at every corner, and so are the comparator trim's rows and the raw output's SNDR. The SNDR stretch row is met at every corner on the calibrated output. The SFDR stretch row is met at tt and ss_cold, and missed at ff_hot with 69.34 dB, where the largest spur is the sampling switch's third harmonic (-70.1 dBc). The held stress at ff_hot and that third harmonic stand in `signoff/pending` with their causes, and the section "Sampling switch and lift" explains them. Every open item stands in `signoff/pending`, and `make check` prints that list at its end.
 
@@ -96,15 +96,15 @@ The convert bench runs the pieces, the comparator and the transfer run beside it
 
 The first drawn array placed its small pieces in rows 6 to 9, beside the TopMetal1 cross stripes, where each unit couples up to 0.08 fF more to the top plate than in the interior. The 1 to 4-unit pieces then carried up to 1.25% more capacitance a unit than the 64-unit halves, which left about -0.2 LSB of DNL at the weight-128 and weight-64 code edges that the swap does not cancel. The bottom-plate tracks carry only about 4 fF of the 179 fF of wiring, so they were not the cause. The array is now placed from a per-unit coupling map (see "Drawn unit array"), and the model bench prints the pieces' spread a unit from the extracted netlist as `model.unit_spread_pct`.
 
-`make sndr-long` reruns the model with the parameters of the last `make model` at each corner, for 1000 seeds, three amplitudes and three tones of 16384 points, and writes `build/records/sndr_long.json`. It calibrates each seed once, passes each tone's slope so that the sampled error enters, and reports the calibrated and the raw output. Run on round4's model records (`python scripts/sndr_long.py --runs build/signoff/round4/spec/model --jobs 3`, 200 s of CPU), the worst of 1000 seeds at -1 dBFS was as follows, against an aim of 58 dB.
+`make sndr-long` reruns the model with the parameters of the last `make model` at each corner, for 1000 seeds, three amplitudes and three tones of 16384 points, and writes `build/records/sndr_long.json`. It calibrates each seed once, passes each tone's slope so that the sampled error enters, and reports the calibrated and the raw output. Run on the CI run's model records (`python scripts/sndr_long.py --runs build/signoff/hagstone_sar/spec/model --jobs 3`, 213 s of user and 54 s of system CPU), the worst of 1000 seeds at -1 dBFS was as follows, against an aim of 58 dB.
 
 | corner | SNDR, 20 / 250 / 489 kHz | SFDR, worst of the three | raw SNDR, worst of the three |
 |---|---|---|---|
-| tt | 59.15, 59.08, 59.11 dB | 69.26 dB | 57.43 dB |
+| tt | 59.15, 59.12, 59.14 dB | 69.48 dB | 57.42 dB |
 | ss_cold | 59.30, 59.29, 59.30 dB | 69.36 dB | 57.56 dB |
 | ff_hot | 58.98, 58.91, 58.66 dB | 69.45 dB | 57.20 dB |
 
-Over 1000 seeds a few fall below the 72 dB SFDR of the worst of 100, which the stretch row judges. `make datasheet RUN_NAME="..."` then writes `doc/datasheet.md` and its plots from the runs and that record.
+Over 1000 seeds a few fall below the 72 dB SFDR of the worst of 100, which the stretch row judges. `make datasheet RUN_NAME="..."` then writes `doc/datasheet.md` and its plots from the runs and that record. The datasheet comes from the CI run and this record.
 
 ## Controller checks
 
