@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - CI would take 35 to 39 minutes against its 30-minute aim.
      - moderate
      - Convert is budgeted at 5 minutes a corner, circuit faults aim at short benches, and the array keeps parasitics ``c``.
-     - The convert bench's CPU time and CI's wall time, recorded in the README.
+     - The convert bench's CPU time and CI's wall time and CPU-minutes, recorded in the README. The CPU-minutes of CI and of the convert bench miss their budgets and stand in ``signoff/pending`` as ``ci_cpu`` and ``convert_cpu``.
    * - C1
      - Held levels cannot show sampling distortion. At ss_cold a weak boost makes Ron depend on level, so a 490 kHz tone would lose SNDR that neither convert nor the model sees.
      - moderate
