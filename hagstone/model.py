@@ -512,16 +512,21 @@ def tone_by_seed(parameters, seeds, with_noise=True):
     return [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in codes], codes
 
 
-def calibrated_tone_by_seed(parameters, seeds, calibrations, with_noise=True):
-    """Spectrum figures of the tone on the calibrated 12-bit codes and on the raw 10-bit codes."""
+def calibrated_spectra(parameters, seeds, vin, cycles, calibrations, with_noise=True, purpose=0, slope=None):
+    """Spectrum figures of a coherent record on the calibrated 12-bit codes and on the raw 10-bit codes."""
     from hagstone import calibration
     from hagstone.measure import coherent_spectrum
 
-    fine, raw = calibrated_codes(parameters, seeds, tone(parameters), calibrations, with_noise, purpose=2,
-                                 slope=tone_slope(parameters))
-    fine_spectra = [coherent_spectrum(row / 2.0**calibration.FRACTION_BITS, TONE_CYCLES) for row in fine]
-    raw_spectra = [coherent_spectrum(row.astype(float), TONE_CYCLES) for row in raw]
+    fine, raw = calibrated_codes(parameters, seeds, vin, calibrations, with_noise, purpose, slope)
+    fine_spectra = [coherent_spectrum(row / 2.0**calibration.FRACTION_BITS, cycles) for row in fine]
+    raw_spectra = [coherent_spectrum(row.astype(float), cycles) for row in raw]
     return fine_spectra, raw_spectra, fine
+
+
+def calibrated_tone_by_seed(parameters, seeds, calibrations, with_noise=True):
+    """Spectrum figures of the tone on the calibrated 12-bit codes and on the raw 10-bit codes."""
+    return calibrated_spectra(parameters, seeds, tone(parameters), TONE_CYCLES, calibrations, with_noise, purpose=2,
+                              slope=tone_slope(parameters))
 
 
 def code_position(parameters, level, swap, span=None, steps=40):

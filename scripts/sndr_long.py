@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hagstone import model  # noqa: E402
-from hagstone.measure import MeasurementError, coherent_spectrum  # noqa: E402
+from hagstone.measure import MeasurementError  # noqa: E402
 
 SAMPLES = 16384
 SEEDS = range(1000)
@@ -35,14 +35,10 @@ def corner_records(folder):
 
 def run_tone(parameters, calibrations, amplitude_dbfs, cycles, seeds):
     """SNDR and SFDR of each seed for one tone, on the calibrated and on the raw output."""
-    from hagstone import calibration
-
     vin = model.tone(parameters, SAMPLES, cycles, amplitude_dbfs)
     slope = model.tone_slope(parameters, SAMPLES, cycles, amplitude_dbfs)
-    fine, raw = model.calibrated_codes(parameters, seeds, vin, calibrations, with_noise=True, purpose=3 + cycles,
-                                       slope=slope)
-    calibrated = [coherent_spectrum(row / 2.0**calibration.FRACTION_BITS, cycles) for row in fine]
-    plain = [coherent_spectrum(row.astype(float), cycles) for row in raw]
+    calibrated, plain, _ = model.calibrated_spectra(parameters, seeds, vin, cycles, calibrations, with_noise=True,
+                                                    purpose=3 + cycles, slope=slope)
     figures = lambda spectra, name: np.array([getattr(spectrum, name) for spectrum in spectra])  # noqa: E731
     return (figures(calibrated, "sndr_db"), figures(calibrated, "sfdr_db"),
             figures(plain, "sndr_db"), figures(plain, "sfdr_db"))
