@@ -50,8 +50,8 @@ let common=$common_value
 let opposite=0.25
 
 * Search within +-12.5 mV first, and over +-50 mV if the offset lands at that edge
-* Both passes share one grid of 0.098 mV bins, and the first pass takes the decisions that the
-* wide one takes after its first two. At tt it gave the wide search's 30 offsets bit for bit in
+* Both passes share one grid of 0.098 mV bins. The first pass takes the wide one's decisions
+* except those at +-25 and +-12.5 mV. At tt it gave the wide search's 30 offsets bit for bit in
 * three quarters of the CPU.
 let pass=0
 let done=0
