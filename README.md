@@ -53,7 +53,7 @@ Every figure below comes from a simulation through `signoff`, at the corner name
 | controller_flow.slack_slow_ns and slack_fast_ns, 5% derate | 0.431, 0.162 | | | at least 0 | stock OpenROAD flow | CI |
 | cdac_array DRC, LVS and area | | | | zero errors, a match | 0 errors, match, 9394 um2 | CI of 2026-12-24 |
 
-The run "CI" is the clean-clone `.ci/run` of 2026-12-25 named under "Run times", on the commit "Say the Monte Carlo paragraph's runs predate the offset trim". It ran the logic benches once. The rows at tt and ff_hot of `dac_settle.settle_ns` come from the model bench's settle run in the same CI run, since the settle row itself runs at ss_cold alone. The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24, on the circuits of the commit that runs the trim's diode at 3.6 uA. Between round4 and CI the offset bench moved to reltol 1e-4 and a two-pass search, and the settle deck gained its residue at the comparator's edge. CI repeated every figure of round4 except the model's four tone figures at tt (SNDR 59.74 to 59.72 dB, SFDR 72.54 to 72.62 dB, raw SNDR 58.59 to 58.55 dB, raw SFDR 63.44 to 63.36 dB) and the offset sigma at ff_hot (2.74 to 2.76 mV). The tone figures at tt moved with the model's nominal comparator offset at tt, which the new offset search reads as -0.049 mV, one 0.098 mV bin below round4's +0.049 mV (the datasheets of both runs give it).
+The run "CI" is the clean-clone `.ci/run` of 2026-12-25 named under "Run times", on the commit "Say the Monte Carlo paragraph's runs predate the offset trim". It ran the logic benches once. A later clean-clone run of the same day, on the commit that shares the model's calibrated spectra, gave every figure of the signoff table identically. The rows at tt and ff_hot of `dac_settle.settle_ns` come from the model bench's settle run in the same CI run, since the settle row itself runs at ss_cold alone. The run "round4" is `signoff sim signoff/hagstone_sar.toml convert model switch_stress hold_droop dac_settle comparator_noise comparator_offset comparator_trim comparator_trim_sweep calibration_bench controller_bench controller_reset --corner tt,ss_cold,ff_hot -j 6 --out build/signoff/round4` of 2026-12-24, on the circuits of the commit that runs the trim's diode at 3.6 uA. Between round4 and CI the offset bench moved to reltol 1e-4 and a two-pass search, and the settle deck gained its residue at the comparator's edge. CI repeated every figure of round4 except the model's four tone figures at tt (SNDR 59.74 to 59.72 dB, SFDR 72.54 to 72.62 dB, raw SNDR 58.59 to 58.55 dB, raw SFDR 63.44 to 63.36 dB) and the offset sigma at ff_hot (2.74 to 2.76 mV). The tone figures at tt moved with the model's nominal comparator offset at tt, which the new offset search reads as -0.049 mV, one 0.098 mV bin below round4's +0.049 mV (the datasheets of both runs give it).
 
 Every binding row is met at every corner, and so are the comparator trim's rows and the raw output's SNDR. The SNDR stretch row is met at every corner on the calibrated output. The SFDR stretch row is met at tt and ss_cold, and missed at ff_hot with 69.34 dB, where the largest spur is the sampling switch's third harmonic (-70.1 dBc). The held stress at ff_hot and that third harmonic stand in `signoff/pending` with their causes, and the section "Sampling switch and lift" explains them. Every open item stands in `signoff/pending`, and `make check` prints that list at its end.
 
@@ -334,13 +334,14 @@ The driver fault reruns the model bench at ss_cold alone, through the project's 
 
 A clean clone ran `.ci/run` under `/usr/bin/time` on 2026-12-25, with an empty HOME and CI=true on this 8-core machine. It exited 0 in 22 min 23 s of wall time and 7900 s of user and 122 s of system CPU, 133.7 CPU-minutes. That meets the 30 minutes and misses the 110 CPU-minutes. Its 404 pytest cases passed, `signoff/cdac_array.toml` ended in SIGNOFF PASS, and `signoff/hagstone_sar.toml` ended in SIGNOFF OPEN with 34 of 36 rows met, the two open rows listed, and all three of its faults caught. A machine with fewer cores was not tried. On 2 cores the same CPU would take about 67 minutes.
 
-Three runs measured the budget, and `signoff/pending` lists it as `ci_cpu`.
+Four runs measured the budget, and `signoff/pending` lists it as `ci_cpu`.
 
 | run | CPU-minutes | what had changed before it |
 |---|---|---|
 | 2026-12-24 | 129.5 | the trim, the calibration and the coupling-map placement added. The driver fault's settle deck quit, so SIGNOFF FAIL |
 | 2026-12-25, first | 134.3 | the settle deck mended. The offset bench at reltol 1e-4 (442 to 270 s at tt), the offset row at ff_hot alone for the pair fault, and no noise run in the convert bench's agreement |
 | 2026-12-25, second | 133.7 | the offset search in two passes (270 to 203 s at tt), and the Icarus calibration run dropped from pytest, since its signoff row runs it |
+| 2026-12-25, third | 139.5 | docs, and one model function for the calibrated spectra, which gives the same figures. Exit 0 in 23 min 23 s, with the convert bench's ngspice run at 500, 404 and 457 s |
 
 Each step above cut a run that another run repeated or a tolerance that moved no figure beyond its search bin. The CPU that stays is the transistor-level simulation that the rows need, since device evaluation took 85% of the analysis time in ngspice's `rusage` of the transfer deck cut to 600 ns at tt. The model bench and the convert bench each run the same transfer and offset decks at each corner (about 180 s a corner), and the hold_droop bench runs the same hold deck as the model bench (about 110 s a corner). Sharing those would save about 15 minutes, which still leaves the budget missed, so it was not done.
 

@@ -352,4 +352,4 @@ Fix: the deck measures a settling that ends after the decision from the decision
 Cause: the offset trim put 55 devices into every comparator and core run, and the trim's own benches came on top. The clean-clone CI run of 2026-12-24 took 129.5 CPU-minutes against 110. The offset bench and its fault rerun, 90 samples each at reltol 1e-5, were the largest share that could be cut without losing a check.
 Fix: the offset search runs at reltol 1e-4, which moved 12 of 30 offsets at tt by one 0.1 mV bin and their sigma by 0.002 mV, in 60% of the CPU. The pair fault names the offset row at ff_hot alone, where the fault moves the sigma most (8.0 mV against 6). The convert bench's agreement run leaves out the comparator's noise run, which it never used.
 Second fix: the offset search first looks within 12.5 mV on the same bins and widens to 50 mV only at that edge, which gave the same 30 offsets at tt in 203 s against 270 s. pytest no longer runs the Icarus calibration bench that its signoff row runs.
-Still open: the clean-clone runs of 2026-12-25 took 134.3 and then 133.7 CPU-minutes, since the convert bench's unchanged ngspice run took 452, 375 and 480 s in the second against 396, 360 and 435 s in the first, with other benches beside it. `signoff/pending` lists the budget as `ci_cpu`.
+Still open: the clean-clone runs of 2026-12-25 took 134.3, 133.7 and 139.5 CPU-minutes, the last two on the same benches and figures. The offset cut of the second was lost to the convert bench's unchanged ngspice run, which took 452, 375 and 480 s there against 396, 360 and 435 s in the first, with other benches beside it. `signoff/pending` lists the budget as `ci_cpu`.
